@@ -1,0 +1,25 @@
+* esd_pad padleak testbench
+* ------------------------------------------------------------------------------
+* padleak.sp   pad leakage over 0 V to VDD
+* ------------------------------------------------------------------------------
+
+.include spice/esd_pad.spice
+
+.csparam vsupply = {vdd}
+
+* supply and pad drive
+Vdd    vdd   0    {vdd}
+Vbias  drive 0    dc 0
+Rdrive drive pad  1k
+
+Xpad   pad   vdd  0    esd_pad
+
+.control
+set num_threads=1
+dc vbias 0 $&vsupply 0.05
+let leak_na = abs(i(vbias)) * 1e9
+let pad_na  = vecmax(leak_na)
+echo "pad_na = $&pad_na"
+.endc
+
+.end

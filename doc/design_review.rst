@@ -1,0 +1,67 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   failing cases found against the plan
+.. ----------------------------------------------------------------------------
+
+==================
+esd_pad design review
+==================
+
+1. Findings
+===========
+
+The plan was read against the specification and the locked limits, and each case below was worked through by hand or with a short run of single kit devices before the plan was changed. The table gives the failing case, its severity, the fix or the reason for none, and the bench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pad devices cannot carry 1.33 A inside the 7 V PS and ND budget. The sg13_hv card adds a bulk resistance network in series with each drain junction, so a 600 um device drops 7.5 V to 10.6 V at 1.33 A.
+     - high
+     - Pad devices are sized to the capacitance budget. ps_peak and nd_peak stay open with their best figure, and the main function row is the rail voltage at the clamp. A record gives the highest HBM level that holds 7 V.
+     - hbm_ps, hbm_nd, the pad_drop and hbm_sweep records
+   * - 2
+     - The detectors release before 500 ns at fast_hot, because the rail falls with the 150 ns HBM tail and the sense node reaches the inverter threshold after 0.3 to 0.5 RC.
+     - high
+     - Typical RC raised to 4 us (1 MOhm rhigh, 4 pF including the inverter gate).
+     - hbm_ps (nclamp_on, pclamp_on), 10 mismatch samples a corner
+   * - 3
+     - The clamp gates are 5 pF and 7 pF, two to three times the load the first inverters were sized for, so clamp_p joins late at slow_cold.
+     - medium
+     - Inverters widened to 120 um and 40 um, inverter input counted in C.
+     - hbm_ps at slow_cold and fast_hot, gate voltage at 10 ns
+   * - 4
+     - A powered PS zap raises VDD by only about 0.6 V and fires neither detector, so a release measure would read a stale value.
+     - medium
+     - The powered event is a hot plug from 0 V to VDD in 10 ns. The bench fails when a gate never crosses its threshold.
+     - zap (release_us)
+   * - 5
+     - Judging the PMOS clamp by its absolute gate voltage counts a released gate as on while VDD collapses after the zap.
+     - medium
+     - Both gates are judged gate-to-source at the rail clamp.
+     - hbm_ps (pclamp_on)
+   * - 6
+     - A 550 um pad pair leaks 15 nA at fast_hot and 85 C, close to the 20 nA limit, so leakage also caps the pad width.
+     - medium
+     - Pad width and length are set by padcap, padleak and hbm_ps together.
+     - padleak at 85 C at every corner
+   * - 7
+     - rhigh spread and mismatch figures in the plan were off (1.58 for 1.60, 5% for 0.5%).
+     - low
+     - Figures corrected. Both errors were on the safe side.
+     - none needed
+   * - 8
+     - The protect row passes however weak the pad devices are. With 100 um pad devices the rail clamps still hold the rail near 3 V, both on-time rows pass, capacitance and leakage improve, and only the open ps_peak and nd_peak rows would move.
+     - high
+     - The zap bench prints the on-die pad voltage of each stress mode (PS, NS, PD, ND), and rows of the project's own configuration hold each to 5% above its best recorded figure at the worst corner.
+     - zap (ps_pad_v, ns_pad_v, pd_pad_v, nd_pad_v) and the pad_hold rows
+   * - 9
+     - After layout, a capacitance-only extraction drops the metal resistance of the discharge path, so the HBM peaks would read low once the estimated loads leave the SPICE levels.
+     - medium
+     - The series resistances of the pad route, finger straps and clamp buses stay in esd_pad.spice and rail_clamp.spice as resistors computed from the drawn metal. Only the capacitive estimates leave once a cell is drawn.
+     - not built yet, listed in signoff/pending (layout)

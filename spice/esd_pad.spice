@@ -1,0 +1,20 @@
+* ------------------------------------------------------------------------------
+* esd_pad.spice   pad cell with pad metal and routing loads
+* ------------------------------------------------------------------------------
+
+.subckt esd_pad PAD VDD VSS
+
+* bond pad metal, TopMetal2 and TopMetal1 only, estimate
+Cbondpad  PAD      VSS      60f
+
+* pad to device route, TopMetal1 20 um wide, estimate
+Rroute    PAD      pad_dev  0.1
+Croute    pad_dev  VSS      40f
+
+* rail straps inside the pad cell, estimate
+Rstrap_vdd  VDD    vdd_dev  0.05
+Rstrap_vss  VSS    vss_dev  0.05
+
+Xdevices  pad_dev  vdd_dev  vss_dev  pad_devices
+
+.ends esd_pad

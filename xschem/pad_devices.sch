@@ -1,0 +1,55 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+pad_devices.sch   complementary pad devices of esd_pad
+------------------------------------------------------------} 0 -420 0 0 0.3 0.3 {}
+T {MN_PAD 48 x 10 um fingers, L 0.45 um minimum.
+Width set by the pad capacitance budget together with MP_PAD.
+Drain strips 0.38 um (one contact, Cnt.f each side), 24 strips,
+given as ad/pd so the schematic shows the drawn junction.} 260 60 0 0 0.25 0.25 {}
+T {MP_PAD 64 x 10 um fingers, L 0.4 um minimum.
+Wider than MN_PAD so that its rising junction capacitance
+cancels the falling NMOS one over 0 V to VDD, and for the
+PS path, which carries the larger drop. Width capped by pad
+leakage with the pad at 0 V (17.5 of 20 nA at fast_hot, 85 C).} 260 -220 0 0 0.25 0.25 {}
+C {iopin.sym} 40 -300 0 0 {name=p1 lab=PAD}
+C {iopin.sym} 40 -260 0 0 {name=p2 lab=VDD}
+C {iopin.sym} 40 -220 0 0 {name=p3 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -160 0 0 {name=MP_PAD
+l=0.4u
+w=640u
+ng=64
+m=1
+ad=121.6p
+pd=664.32u
+as=124.6p
+ps=684.92u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
+}
+C {lab_pin.sym} 220 -190 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 180 -160 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 220 -160 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 220 -130 0 1 {name=l4 lab=PAD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=MN_PAD
+l=0.45u
+w=480u
+ng=48
+m=1
+ad=91.2p
+pd=498.24u
+as=94.2p
+ps=518.84u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
+}
+C {lab_pin.sym} 220 70 0 1 {name=l5 lab=PAD}
+C {lab_pin.sym} 180 100 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 220 100 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 220 130 0 1 {name=l8 lab=VSS}
