@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd
 
-.PHONY: all netlists benches test clean
+.PHONY: all netlists benches check-measure test records pad-drop hbm-sweep clean
 
 all: netlists benches
 
@@ -27,15 +27,44 @@ build/xschem/%.spice: xschem/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@
 
+# A missed row still exits 1 here and is left to make test, but a bench that
+# errs or leaves a figure unmeasured stops the build.
 benches: netlists
+	@mkdir -p build/benches
 	@for bench in $(BENCHES); do \
-	    signoff sim signoff/esd_pad.toml $$bench --corner typical | grep -v '^row ' || exit 1; \
+	    log=build/benches/$$bench.log; \
+	    signoff sim signoff/esd_pad.toml $$bench --corner typical > $$log 2>&1; \
+	    status=$$?; \
+	    awk -F': ' '/^[a-z_]+ typical[^:]*: /{ n = split($$2, item, ", "); \
+	        for (i = 1; i <= n; i++) print $$1 ": " item[i] }' $$log; \
+	    [ $$status -le 1 ] || exit 1; \
+	    ! grep -q -e 'ngspice: ' -e 'not measured' $$log || exit 1; \
 	done
 
-test: netlists
+check-measure:
+	tests/measure/run
+
+test: netlists check-measure
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Records, outside CI
+# ------------------------------------------------------------------------------
+
+CORNERS := typical slow_cold fast_hot
+
+records: pad-drop hbm-sweep
+
+pad-drop hbm-sweep: netlists
+	@mkdir -p build/records
+	@for corner in $(CORNERS); do \
+	    log=build/records/$@.$$corner.log; \
+	    signoff sim records/sweeps.toml $(subst -,_,$@) --corner $$corner \
+	        --out build/records/$@.$$corner > $$log 2>&1 || { cat $$log; exit 1; }; \
+	    grep -v '^row ' $$log; \
 	done
 
 clean:

@@ -14,17 +14,31 @@ Rvdd   vdd_b    0        1m
 Rvss   vss_b    0        1G
 Xzap   pad_b    0        hbm      vzap=-2000
 
+* thresholds, to show that both clamps fire in ND as well
+.include benches/vth_fixture.inc
+
 .control
 set num_threads=1
-save pad_die vdd_die vss_die xdie.vdd_pad
-tran 0.2n 400n uic
 
-let vpad  = v(xdie.vdd_pad) - v(pad_die)
+.include benches/measure/clamp_vth.inc
+
+save pad_die vdd_die vss_die xdie.vdd_pad xdie.xrail.gate_n xdie.xrail.gate_p l.xzap.lhbm#branch
+tran 1n 10u 0 20n uic
+
+set zap_mode = nd
+let pad_v = v(pad_die)
+let vdd_v = v(xdie.vdd_pad)
+.include benches/measure/zap_peak.inc
+
 let vrail = v(vdd_die) - v(vss_die)
-let peak_v = vecmax(vpad)
 let rail_v = vecmax(vrail)
-echo "peak_v = $&peak_v"
 echo "rail_v = $&rail_v"
+
+* on-time, with the zap current taken positive
+let vgate_n = v(xdie.xrail.gate_n) - v(vss_die)
+let vgate_p = v(vdd_die) - v(xdie.xrail.gate_p)
+let izap = -i(l.xzap.lhbm)
+.include benches/measure/clamp_on.inc
 .endc
 
 .end

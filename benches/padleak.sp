@@ -16,10 +16,7 @@ Xpad   pad   vdd  0    esd_pad
 
 .control
 set num_threads=1
-dc vbias 0 $&vsupply 0.05
-let leak_na = abs(i(vbias)) * 1e9
-let pad_na  = vecmax(leak_na)
-echo "pad_na = $&pad_na"
+.include benches/measure/pad_leak.inc
 .endc
 
 .end

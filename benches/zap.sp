@@ -39,28 +39,13 @@ Vplug     plug     0        pulse(0 {plug*vdd} 0 10n 10n 1 2)
 * Clamp thresholds
 * ------------------------------------------------------------------------------
 
-* As in hbm_ps, at 100 nA times the array W/L and 0.1 V of drain bias
-Vsweep    vth_g    0        0
-Vds_n     vth_nd   0        0.1
-Vds_p     vth_g    vth_pd   0.1
-Xvth_n    vth_nd   0        vth_g   clamp_n
-Xvth_p    vth_g    vth_pd   0       clamp_p
-.csparam  wl_n = {20*200/0.45}
-.csparam  wl_p = {30*200/0.4}
+.include benches/vth_fixture.inc
 
 .control
 set num_threads=1
 
 * thresholds
-dc vsweep 0 2 2m
-let id_n = -i(vds_n)
-let id_p = -i(vds_p)
-let level_n = wl_n*100n
-let level_p = wl_p*100n
-meas dc clamp_n_vth_v when id_n=level_n rise=1
-meas dc clamp_p_vth_v when id_p=level_p rise=1
-set vth_n = "$&clamp_n_vth_v"
-set vth_p = "$&clamp_p_vth_v"
+.include benches/measure/clamp_vth.inc
 
 save v(pad_die) v(xdie.vdd_pad) v(xdie.vss_pad) v(vdd_die) v(vss_die) v(xdie.xrail.gate_n) v(xdie.xrail.gate_p)
 
@@ -126,48 +111,11 @@ reset
 tran 1n 30u 0 20n uic
 let vgate_n = v(xdie.xrail.gate_n) - v(vss_die)
 let vgate_p = v(vdd_die) - v(xdie.xrail.gate_p)
-let drift = abs(v(vdd_die) - v(vss_die) - supply)
-let band = 0.01*supply
-let last = length(drift) - 1
-let nclamp_end_v = vgate_n[last]
-let pclamp_end_v = vgate_p[last]
-let drift_end_v = drift[last]
+let vrail = v(vdd_die) - v(vss_die)
+.include benches/measure/clamp_release.inc
 
-* release times start at -1 and stay there when a measure fails
-let nclamp_fire_s = -1
-let pclamp_fire_s = -1
-let nclamp_release_s = -1
-let pclamp_release_s = -1
-let settle_s = -1
-meas tran nclamp_fire_s when vgate_n=$vth_n rise=1
-meas tran pclamp_fire_s when vgate_p=$vth_p rise=1
-meas tran nclamp_release_s when vgate_n=$vth_n fall=last
-meas tran pclamp_release_s when vgate_p=$vth_p fall=last
-meas tran settle_s when drift=band cross=last
-
-* summary
-echo "ps_pad_v = $ps_pad"
-echo "ns_pad_v = $ns_pad"
-echo "pd_pad_v = $pd_pad"
-echo "nd_pad_v = $nd_pad"
-echo "supply_pad_v = $supply_pad"
-echo "ps_rail_v = $ps_rail"
-echo "nd_rail_v = $nd_rail"
-echo "supply_rail_v = $supply_rail"
-let pad_peak_v = max(max(max($ps_pad, $ns_pad), max($pd_pad, $nd_pad)), $supply_pad)
-let rail_peak_v = max(max($ps_rail, $nd_rail), $supply_rail)
-echo "pad_peak_v = $&pad_peak_v"
-echo "rail_peak_v = $&rail_peak_v"
-
-* A gate counts as released only after it crossed its threshold both ways and
-* ended below it, and VDD only when it ended inside the band.
-let gate_n_done = nclamp_fire_s gt 0 and nclamp_release_s gt nclamp_fire_s and nclamp_end_v lt $vth_n
-let gate_p_done = pclamp_fire_s gt 0 and pclamp_release_s gt pclamp_fire_s and pclamp_end_v lt $vth_p
-let supply_done = settle_s gt 0 and drift_end_v lt band
-if gate_n_done and gate_p_done and supply_done
-  let release_us = max(max(nclamp_release_s, pclamp_release_s), settle_s)*1e6
-  echo "release_us = $&release_us"
-end
+* worst mode
+.include benches/measure/zap_worst.inc
 .endc
 
 .end

@@ -2,14 +2,14 @@
 .. design_review.rst   failing cases found against the plan
 .. ----------------------------------------------------------------------------
 
-==================
+=====================
 esd_pad design review
-==================
+=====================
 
 1. Findings
 ===========
 
-The plan was read against the specification and the locked limits, and each case below was worked through by hand or with a short run of single kit devices before the plan was changed. The table gives the failing case, its severity, the fix or the reason for none, and the bench or run that now covers it.
+Each case below was found by reading the plan against the specification and the locked limits, and was checked by hand or with a short run before the circuit was built or changed. The table gives the failing case, its severity, the fix or the reason for none, and the bench or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ The plan was read against the specification and the locked limits, and each case
    * - 3
      - The clamp gates are 5 pF and 7 pF, two to three times the load the first inverters were sized for, so clamp_p joins late at slow_cold.
      - medium
-     - Inverters widened to 120 um and 40 um, inverter input counted in C.
+     - Inverters widened to 120 um and 40 um, inverter input counted in C. Both were doubled again with the clamps (design notes, section 2).
      - hbm_ps at slow_cold and fast_hot, gate voltage at 10 ns
    * - 4
      - A powered PS zap raises VDD by only about 0.6 V and fires neither detector, so a release measure would read a stale value.
@@ -58,10 +58,10 @@ The plan was read against the specification and the locked limits, and each case
    * - 8
      - The protect row passes however weak the pad devices are. With 100 um pad devices the rail clamps still hold the rail near 3 V, both on-time rows pass, capacitance and leakage improve, and only the open ps_peak and nd_peak rows would move.
      - high
-     - The zap bench prints the on-die pad voltage of each stress mode (PS, NS, PD, ND), and rows of the project's own configuration hold each to 5% above its best recorded figure at the worst corner.
-     - zap (ps_pad_v, ns_pad_v, pd_pad_v, nd_pad_v) and the pad_hold rows
+     - Shown at typical with 100 um pad devices: rail 2.10 V, pad 16.5 V to 18.3 V. The zap bench prints the on-die pad voltage of each mode (PS, NS, PD, ND), and rows of the project's own configuration hold each to 5% above its figure recorded at each corner.
+     - zap rows ps_pad, ns_pad, pd_pad and nd_pad at each corner, fault narrow_pad_devices
    * - 9
      - After layout, a capacitance-only extraction drops the metal resistance of the discharge path, so the HBM peaks would read low once the estimated loads leave the SPICE levels.
      - medium
-     - The series resistances of the pad route, finger straps and clamp buses stay in esd_pad.spice and rail_clamp.spice as resistors computed from the drawn metal. Only the capacitive estimates leave once a cell is drawn.
-     - not built yet, listed in signoff/pending (layout)
+     - The series resistances of the pad route, finger straps and clamp buses stay in esd_pad.spice and rail_clamp.spice as resistors computed from the drawn metal. Only the capacitive estimates leave once a cell is drawn. The rule is written in both files.
+     - not built yet, listed in signoff/pending (drawn_metal_resistance)

@@ -2,6 +2,9 @@
 * esd_pad.spice   pad cell with pad metal and routing loads
 * ------------------------------------------------------------------------------
 
+* Extraction is capacitance only. Once pad_devices is drawn, the capacitors
+* below leave, and the resistors stay with values computed from the drawn
+* metal, so that the HBM benches still see the path resistance.
 .subckt esd_pad PAD VDD VSS
 
 * bond pad metal, TopMetal2 and TopMetal1 only, estimate

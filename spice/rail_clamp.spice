@@ -2,6 +2,8 @@
 * rail_clamp.spice   RC-triggered NMOS and PMOS rail clamps
 * ------------------------------------------------------------------------------
 
+* Extraction is capacitance only. Once clamp_n is drawn, its bus and gate
+* resistors stay with values computed from the drawn metal.
 .subckt rail_clamp VDD VSS
 
 * NMOS clamp and its RC detector

@@ -1,0 +1,16 @@
+* ------------------------------------------------------------------------------
+* vth_fixture.inc   second clamp pair for the threshold sweep
+* ------------------------------------------------------------------------------
+
+* One source sweeps the NMOS gate and the PMOS source together at 0.1 V of
+* drain bias. The thresholds are taken at 100 nA times the array W/L.
+Vsweep    vth_g    0        0
+Vds_n     vth_nd   0        0.1
+Vds_p     vth_g    vth_pd   0.1
+Xvth_n    vth_nd   0        vth_g   clamp_n
+Xvth_p    vth_g    vth_pd   0       clamp_p
+* The sweep stops at the corner's supply, the most that an inverter can give
+* a clamp gate.
+.csparam  vth_top = {vdd}
+.csparam  wl_n = {20*200/0.45}
+.csparam  wl_p = {30*200/0.4}
