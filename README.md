@@ -65,10 +65,20 @@ yet, so no figure comes from an extracted layout, and the model is not built.
 | hd3 (stretch) | at most -70 dBc | -101.0 dBc | fast_hot | schematic | met on the schematic, layout pending |
 | model_agreement | at most 10% | none | | | open, model not built |
 
-The project's own configuration adds a row for the on-die pad voltage of
-each zap mode at each corner, held to 5% above its recorded figure, because
-the rail rows alone cannot see a weakened pad device. At typical the
-schematic gives 11.80 V (PS), 8.30 V (NS), 9.24 V (PD) and 10.86 V (ND).
+The project's own configuration adds the rows below, from the same run.
+The pad voltage rows exist because the rail rows alone cannot see a weakened
+pad device. Each is held to 5% above the figure recorded at its corner.
+
+| Row | Limit | Worst figure | At | Source | Status |
+|---|---|---|---|---|---|
+| release, hot plug to both gates released and VDD within 1% | at most 30 us | 11.85 us | slow_cold | schematic | met |
+| ps_pad, PS zap, pad to VSS | 12.39 V, 13.70 V, 11.97 V | 11.80 V, 13.05 V, 11.40 V | each corner | schematic | met |
+| ns_pad, NS zap, VSS to pad | 8.72 V, 9.01 V, 8.55 V | 8.30 V, 8.58 V, 8.14 V | each corner | schematic | met |
+| pd_pad, PD zap, pad to VDD | 9.70 V, 10.95 V, 9.32 V | 9.24 V, 10.43 V, 8.88 V | each corner | schematic | met |
+| nd_pad, ND zap, VDD to pad | 11.41 V, 11.76 V, 11.19 V | 10.86 V, 11.20 V, 10.66 V | each corner | schematic | met |
+
+Corners in the last four rows are given in the order typical, slow_cold and
+fast_hot.
 The PS and ND peaks are set by the bulk resistance that the kit's sg13_hv
 card places in series with every drain junction, and doc/design_notes.rst
 records the sizing attempts and the highest HBM level that holds 7 V.
@@ -78,7 +88,8 @@ signoff/pending lists every open row and every part not built yet.
 
 `make` builds the xschem netlists into build/ and runs every bench at the
 typical corner, printing one line per figure. `make test` is the CI check: it
-builds from source and runs `signoff run` on each configuration in signoff/.
+builds from source, runs the tests of the bench measurements and then
+`signoff run` on each configuration in signoff/.
 
 ```
 make
@@ -99,13 +110,15 @@ PDK_ROOT (default /opt/pdk).
 | signoff | sign-off of every configuration in signoff/, required |
 | xschem | netlists of the leaf cells |
 | ngspice | every bench, with the kit's OSDI models |
-| make, sed, grep | build |
+| python3 | tests of the bench measurements (tests/measure/run) |
+| make, sed, grep, awk | build |
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
 SIGNOFF OPEN has every failure on the pending list.
 
 ## 5. Verdict
 
-The last `signoff run signoff/esd_pad.toml` ends in SIGNOFF OPEN: ps_peak,
-nd_peak and model_agreement are open, and the layout, model and datasheet are
-not built yet. This is not signed off.
+ps_peak, nd_peak and model_agreement are open, and the layouts, the model and
+the datasheet are not built yet, so the design is not signed off.
+
+Verdict of `signoff run signoff/esd_pad.toml` in CI: SIGNOFF OPEN
