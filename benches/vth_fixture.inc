@@ -9,8 +9,12 @@ Vds_n     vth_nd   0        0.1
 Vds_p     vth_g    vth_pd   0.1
 Xvth_n    vth_nd   0        vth_g   clamp_n
 Xvth_p    vth_g    vth_pd   0       clamp_p
+
 * The sweep stops at the corner's supply, the most that an inverter can give
 * a clamp gate.
 .csparam  vth_top = {vdd}
+
+* W/L repeats the array sizes of clamp_n.sch (20 x 200/0.45) and clamp_p.sch
+* (30 x 200/0.4), and must change with them.
 .csparam  wl_n = {20*200/0.45}
 .csparam  wl_p = {30*200/0.4}

@@ -44,41 +44,43 @@ The table gives the worst figure of each row of the specification over the
 three corners (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C, wcs
 passives; fast_hot: ff, 3.6 V, 85 C, bcs passives), with 10 mismatch samples
 at each corner where the row asks for them. Every figure comes from the
-schematic with estimated wire loads, from the run
-`signoff run signoff/esd_pad.toml` that `make test` starts. No cell is drawn
-yet, so no figure comes from an extracted layout, and the model is not built.
+schematic with estimated wire loads. The run named "CI" is
+`signoff run signoff/esd_pad.toml`, started by `make test` in .ci/run on a
+clean clone. No cell is drawn yet, so no figure comes from an extracted
+layout, and the model is not built.
 
-| Row | Limit | Worst figure | At | Source | Status |
-|---|---|---|---|---|---|
-| protect_tt, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.11 V | typical | schematic | met |
-| protect, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.22 V | slow_cold | schematic | met |
-| pad_cap, 100 MHz, 0 V to VDD | at most 600 fF | 496.7 fF | slow_cold | schematic | met on the schematic, layout pending |
-| pad_cap_flatness | at most 10% | 6.41% | fast_hot | schematic | met on the schematic, layout pending |
-| ps_peak, PS pad to VSS at 2 kV | at most 7 V | 13.05 V | slow_cold | schematic | open (11.80 V typical) |
-| nd_peak, ND VDD to pad at 2 kV | at most 7 V | 11.20 V | slow_cold | schematic | open (10.86 V typical) |
-| nclamp_on | at least 500 ns | 844 ns | fast_hot | schematic, mismatch | met |
-| pclamp_on | at least 500 ns | 854 ns | slow_cold | schematic, mismatch | met |
-| ramp_current, 0.1 ms ramp | at most 100 uA | 0.75 uA | fast_hot | schematic, mismatch | met |
-| supply_leakage, 3.3 V, 27 C | at most 2 uA | 0.002 uA | typical | schematic | met |
-| pad_leakage, 85 C | at most 20 nA | 17.5 nA | fast_hot | schematic | met |
-| hd2 (stretch) | at most -70 dBc | -92.9 dBc | fast_hot | schematic | met on the schematic, layout pending |
-| hd3 (stretch) | at most -70 dBc | -101.0 dBc | fast_hot | schematic | met on the schematic, layout pending |
-| model_agreement | at most 10% | none | | | open, model not built |
+| Row | Limit | Worst figure | At | Run | Source | Status |
+|---|---|---|---|---|---|---|
+| protect_tt, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.11 V | typical | CI | schematic | met |
+| protect, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.22 V | slow_cold | CI | schematic | met |
+| pad_cap, 100 MHz, 0 V to VDD | at most 600 fF | 496.7 fF | slow_cold | CI | schematic | met on the schematic, layout pending |
+| pad_cap_flatness | at most 10% | 6.41% | fast_hot | CI | schematic | met on the schematic, layout pending |
+| ps_peak, PS pad to VSS at 2 kV | at most 7 V | 13.05 V | slow_cold | CI | schematic | open (11.80 V typical) |
+| nd_peak, ND VDD to pad at 2 kV | at most 7 V | 11.20 V | slow_cold | CI | schematic | open (10.86 V typical) |
+| nclamp_on | at least 500 ns | 844 ns | fast_hot | CI | schematic, mismatch | met |
+| pclamp_on | at least 500 ns | 854 ns | slow_cold | CI | schematic, mismatch | met |
+| ramp_current, 0.1 ms ramp | at most 100 uA | 0.75 uA | fast_hot | CI | schematic, mismatch | met |
+| supply_leakage, 3.3 V, 27 C | at most 2 uA | 0.002 uA | typical | CI | schematic | met |
+| pad_leakage, 85 C | at most 20 nA | 17.5 nA | fast_hot | CI | schematic | met |
+| hd2 (stretch) | at most -70 dBc | -92.9 dBc | fast_hot | CI | schematic | met on the schematic, layout pending |
+| hd3 (stretch) | at most -70 dBc | -101.0 dBc | fast_hot | CI | schematic | met on the schematic, layout pending |
+| model_agreement | at most 10% | none | | none | | open, model not built |
 
 The project's own configuration adds the rows below, from the same run.
 The pad voltage rows exist because the rail rows alone cannot see a weakened
 pad device. Each is held to 5% above the figure recorded at its corner.
 
-| Row | Limit | Worst figure | At | Source | Status |
-|---|---|---|---|---|---|
-| release, hot plug to both gates released and VDD within 1% | at most 30 us | 11.85 us | slow_cold | schematic | met |
-| ps_pad, PS zap, pad to VSS | 12.39 V, 13.70 V, 11.97 V | 11.80 V, 13.05 V, 11.40 V | each corner | schematic | met |
-| ns_pad, NS zap, VSS to pad | 8.72 V, 9.01 V, 8.55 V | 8.30 V, 8.58 V, 8.14 V | each corner | schematic | met |
-| pd_pad, PD zap, pad to VDD | 9.70 V, 10.95 V, 9.32 V | 9.24 V, 10.43 V, 8.88 V | each corner | schematic | met |
-| nd_pad, ND zap, VDD to pad | 11.41 V, 11.76 V, 11.19 V | 10.86 V, 11.20 V, 10.66 V | each corner | schematic | met |
+| Row | Limit | Worst figure | At | Run | Source | Status |
+|---|---|---|---|---|---|---|
+| release, hot plug to both gates released and VDD within 1% | at most 30 us | 11.85 us | slow_cold | CI | schematic | met |
+| ps_pad, PS zap, pad to VSS | 12.39 V, 13.70 V, 11.97 V | 11.80 V, 13.05 V, 11.40 V | each corner | CI | schematic | met |
+| ns_pad, NS zap, VSS to pad | 8.72 V, 9.01 V, 8.55 V | 8.30 V, 8.58 V, 8.14 V | each corner | CI | schematic | met |
+| pd_pad, PD zap, pad to VDD | 9.70 V, 10.95 V, 9.32 V | 9.24 V, 10.43 V, 8.88 V | each corner | CI | schematic | met |
+| nd_pad, ND zap, VDD to pad | 11.41 V, 11.76 V, 11.19 V | 10.86 V, 11.20 V, 10.66 V | each corner | CI | schematic | met |
 
 Corners in the last four rows are given in the order typical, slow_cold and
 fast_hot.
+
 The PS and ND peaks are set by the bulk resistance that the kit's sg13_hv
 card places in series with every drain junction, and doc/design_notes.rst
 records the sizing attempts and the highest HBM level that holds 7 V.
