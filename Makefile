@@ -7,14 +7,17 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := pad_devices clamp_n clamp_p trigger_n trigger_p
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN    := pad_devices clamp_n
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd
 
-.PHONY: all netlists benches check-measure test records pad-drop hbm-sweep clean
+.PHONY: all netlists layouts benches check-measure test records pad-drop hbm-sweep clean
 
-all: netlists benches
+all: netlists layouts benches
 
 netlists: $(NETLISTS)
 
@@ -27,9 +30,22 @@ build/xschem/%.spice: xschem/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@
 
+# Magic runs each script in build/layout, where it writes its .mag cells and
+# CELL.gds. Its batch mode goes on after a Tcl error, so the log is searched
+# and a stale GDS removed first.
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< \
+	    < /dev/null > $*.log 2>&1
+	! grep -i -e '^error' -e 'invalid command' -e "can't" -e 'usage:' build/layout/$*.log
+	test -s $@
+
 # A missed row still exits 1 here and is left to make test, but a bench that
 # errs or leaves a figure unmeasured stops the build.
-benches: netlists
+benches: netlists layouts
 	@mkdir -p build/benches
 	@for bench in $(BENCHES); do \
 	    log=build/benches/$$bench.log; \
@@ -44,7 +60,7 @@ benches: netlists
 check-measure:
 	tests/measure/run
 
-test: netlists check-measure
+test: netlists layouts check-measure
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \

@@ -19,35 +19,35 @@ leakage with the pad at 0 V (17.5 of 20 nA at fast_hot, 85 C).} 260 -220 0 0 0.2
 C {iopin.sym} 40 -300 0 0 {name=p1 lab=PAD}
 C {iopin.sym} 40 -260 0 0 {name=p2 lab=VDD}
 C {iopin.sym} 40 -220 0 0 {name=p3 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -160 0 0 {name=MP_PAD
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -160 0 0 {name=MP_PAD[63:0]
 l=0.4u
-w=640u
-ng=64
+w=10u
+ng=1
 m=1
-ad=121.6p
-pd=664.32u
-as=124.6p
-ps=684.92u
+ad=1.9p
+pd=10.38u
+as=1.947p
+ps=10.70u
 model=sg13_hv_pmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps pre_layout=0"
 }
 C {lab_pin.sym} 220 -190 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -160 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 220 -160 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 220 -130 0 1 {name=l4 lab=PAD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=MN_PAD
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=MN_PAD[47:0]
 l=0.45u
-w=480u
-ng=48
+w=10u
+ng=1
 m=1
-ad=91.2p
-pd=498.24u
-as=94.2p
-ps=518.84u
+ad=1.9p
+pd=10.38u
+as=1.963p
+ps=10.81u
 model=sg13_hv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps pre_layout=0"
 }
 C {lab_pin.sym} 220 70 0 1 {name=l5 lab=PAD}
 C {lab_pin.sym} 180 100 0 0 {name=l6 lab=VSS}
