@@ -15,7 +15,8 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd
 
-.PHONY: all netlists layouts benches check-measure test records pad-drop hbm-sweep clean
+.PHONY: all netlists layouts benches check-measure test records pad-drop hbm-sweep \
+        crossings hd-check clean
 
 all: netlists layouts benches
 
@@ -81,6 +82,26 @@ pad-drop hbm-sweep: netlists
 	    signoff sim records/sweeps.toml $(subst -,_,$@) --corner $$corner \
 	        --out build/records/$@.$$corner > $$log 2>&1 || { cat $$log; exit 1; }; \
 	    grep -v '^row ' $$log; \
+	done
+
+# Every bench once at each crossing of the specification's ranges that the
+# locked corners leave out, JOBS runs at a time.
+JOBS ?= 4
+
+crossings: netlists layouts
+	records/crossings.sh $(JOBS) $(BENCHES)
+
+# The hd bench at typical as signed off, then with reltol 1e-5 and a 0.25 ns
+# step. A figure that moves by more than 1 dB is solver-limited.
+hd-check: netlists layouts
+	@mkdir -p build/records
+	@for config in signoff/esd_pad.toml records/hd_check.toml; do \
+	    log=build/records/hd-check.$$(basename $$config .toml).log; \
+	    signoff sim $$config hd --corner typical \
+	        --out build/records/hd-check.$$(basename $$config .toml) > $$log 2>&1; \
+	    [ $$? -le 1 ] || { cat $$log; exit 1; }; \
+	    grep -q '^hd typical: hd2_dbc=.*hd3_dbc=' $$log || { cat $$log; exit 1; }; \
+	    echo "$$config: $$(grep '^hd typical' $$log)"; \
 	done
 
 clean:

@@ -21,7 +21,17 @@ Rsig   drive    pad_b    1k
 set num_threads=1
 set fourgridsize=4096
 save pad_die
-tran 0.5n 4u 0 0.5n
+
+* The convergence record sets hd_step and hd_reltol from its .spiceinit to
+* rerun this deck with a finer step and a tighter tolerance.
+if $?hd_step
+else
+  set hd_step = 0.5n
+end
+if $?hd_reltol
+  option reltol=$hd_reltol
+end
+tran $hd_step 4u 0 $hd_step
 
 fourier 1meg v(pad_die)
 let magnitude = fourier11[1]
