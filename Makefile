@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := pad_devices clamp_n clamp_p trigger_n trigger_p
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN    := pad_devices clamp_n
+DRAWN    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd
@@ -31,8 +31,9 @@ build/xschem/%.spice: xschem/%.sch
 	grep -q '^\.subckt $* ' $@
 
 # Magic runs each script in build/layout, where it writes its .mag cells and
-# CELL.gds. Its batch mode goes on after a Tcl error, so the log is searched
-# and a stale GDS removed first.
+# CELL.gds. Its batch mode goes on after a Tcl error, and its own command
+# errors (an unknown layer, a cell that can't be read) raise none, so the log
+# is searched and a stale GDS removed first.
 layouts: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
@@ -40,7 +41,8 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< \
 	    < /dev/null > $*.log 2>&1
-	! grep -i -e '^error' -e 'invalid command' -e "can't" -e 'usage:' build/layout/$*.log
+	! grep -i -e '^error' -e 'invalid command' -e "can't" -e "couldn't" \
+	    -e 'unrecognized' -e 'unknown layer' -e 'usage:' build/layout/$*.log
 	test -s $@
 
 # A missed row still exits 1 here and is left to make test, but a bench that
