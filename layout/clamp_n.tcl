@@ -135,7 +135,7 @@ paint_box m2 -0.4 $spine_bottom 0.4 $spine_top
 #
 # Widths are held to 1 um per 30 mA, with TopMetal1 counted at 4.9 times its
 # width (88 over 18 mOhm per square). A strip carries at most 6.7 mA (two
-# fingers at 0.67 A over 200) on 0.5 um of Metal1 and Metal2. A row strap
+# of the 400 fingers at 1.33 A) on 0.5 um of Metal1 and Metal2. A row strap
 # carries its row's 266 mA on 32 um (drain) or 44 um (source). A bus carries
 # up to 1.33 A on 63 um.
 set vss_inner [expr {-$array_edge - $bus_gap}]
