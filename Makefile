@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := pad_devices clamp_n clamp_p trigger_n trigger_p
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+DRAWN    := pad_devices clamp_n
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd
