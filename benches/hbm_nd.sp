@@ -23,7 +23,10 @@ set num_threads=1
 .include benches/measure/clamp_vth.inc
 
 save pad_die vdd_die vss_die xdie.vdd_pad xdie.xrail.gate_n xdie.xrail.gate_p l.xzap.lhbm#branch
-tran 1n 10u 0 20n uic
+* The unpowered rail has collapsed, and both gates released, within about
+* 1 us at every corner, so 3 us is ample. A gate still on at 3 us prints no
+* on-time, and its row fails.
+tran 1n 3u 0 20n uic
 
 set zap_mode = nd
 let pad_v = v(pad_die)

@@ -32,7 +32,10 @@ set num_threads=1
 
 * zap
 save v(pad_die) v(xdie.vss_pad) v(vdd_die) v(vss_die) v(xdie.xrail.gate_n) v(xdie.xrail.gate_p) l.xzap.lhbm#branch
-tran 1n 10u 0 20n uic
+* The unpowered rail has collapsed, and both gates released, within about
+* 1 us at every corner, so 3 us is ample. A gate still on at 3 us prints no
+* on-time, and its row fails.
+tran 1n 3u 0 20n uic
 set zap_mode = ps
 let pad_v = v(pad_die)
 let vss_v = v(xdie.vss_pad)

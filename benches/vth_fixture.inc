@@ -15,6 +15,6 @@ Xvth_p    vth_g    vth_pd   0       clamp_p
 .csparam  vth_top = {vdd}
 
 * W/L repeats the array sizes of clamp_n.sch (20 x 200/0.45) and clamp_p.sch
-* (30 x 200/0.4), and must change with them.
+* (120 x 200/0.4), and must change with them.
 .csparam  wl_n = {20*200/0.45}
-.csparam  wl_p = {30*200/0.4}
+.csparam  wl_p = {120*200/0.4}

@@ -7,18 +7,18 @@ E {}
 T {------------------------------------------------------------
 trigger_p.sch   CR detector driving the PMOS clamp gate
 ------------------------------------------------------------} 0 -420 0 0 0.3 0.3 {}
-T {CSENSE 3.7 pF of cap_cmim; the inverter input adds about 0.6 pF.} 60 -120 0 0 0.25 0.25 {}
+T {CSENSE 3.1 pF of cap_cmim; the inverter input adds about 1.2 pF.} 60 -120 0 0 0.25 0.25 {}
 T {RSENSE about 1 MOhm of rhigh, w 0.5 um, folded (b 9).
 RC about 4 us typical, as in trigger_n.} 60 100 0 0 0.25 0.25 {}
-T {Inverter sized to swing the 14 pF clamp_p gate within the 10 ns edge.
-NMOS 240 um pulls GATE down on an event, PMOS 80 um only holds it high.} 360 -300 0 0 0.25 0.25 {}
+T {Inverter sized to swing the 56 pF clamp_p gate within the 10 ns edge.
+NMOS 480 um pulls GATE down on an event, PMOS 160 um only holds it high.} 360 -300 0 0 0.25 0.25 {}
 C {iopin.sym} 40 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 -260 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 40 -220 0 0 {name=p3 lab=GATE}
 C {sg13g2_pr/cap_cmim.sym} 100 -40 0 0 {name=CSENSE
 model=cap_cmim
-w=49.6e-6
-l=49.6e-6
+w=45.5e-6
+l=45.5e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 100 -70 0 0 {name=l1 lab=VDD}
@@ -36,8 +36,8 @@ C {lab_pin.sym} 100 30 0 0 {name=l3 lab=SENSE}
 C {lab_pin.sym} 100 90 0 0 {name=l4 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -80 0 0 {name=MINV_P
 l=0.4u
-w=80u
-ng=8
+w=160u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -48,8 +48,8 @@ C {lab_pin.sym} 420 -80 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 420 -50 0 1 {name=l8 lab=GATE}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 40 0 0 {name=MINV_N
 l=0.45u
-w=240u
-ng=24
+w=480u
+ng=48
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
