@@ -17,6 +17,9 @@ BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd
 
 .PHONY: all netlists layouts benches check-measure test records pad-drop hbm-sweep clean
 
+# a rule that fails after writing its target must not leave it to pass later
+.DELETE_ON_ERROR:
+
 all: netlists layouts benches
 
 netlists: $(NETLISTS)

@@ -1,0 +1,361 @@
+# ------------------------------------------------------------------------------
+# pad_devices.tcl   bond pad and pad devices of esd_pad
+# ------------------------------------------------------------------------------
+
+# finger counts, 10 um each, even so that sources take both outer strips
+set mp_fingers 64
+set mn_fingers 48
+
+foreach count [list $mp_fingers $mn_fingers] {
+    if {$count % 2} {
+        error "finger counts must be even, got $count"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Dimensions, um
+# ------------------------------------------------------------------------------
+
+set finger_width     10
+set mp_length        0.4
+set mn_length        0.45
+
+# bond pad, centred on the origin
+set pad_half         40
+set opening_half     33
+set via6_inner       33.5
+set via6_outer       39.9
+
+# Pad.d1R asks 11.2 um from the opening to any Activ
+set pad_to_activ     11.5
+
+# The guard ring is moved out so that its Metal2 clears the gate Metal2 row
+# (Mn.e) and its implant clears the gate ends on the side with no gate
+# contact (pSD.i1, pSD.j1).
+set guard_gap        0.7
+
+# drain stack half widths, Metal2 to Metal4 and Metal5
+set stack_half       0.10
+set top_half         0.31
+
+# ring straps and buses, Metal2 to Metal4
+set side_band        8.0
+set bus_width        22.5
+set cell_half        42
+set gate_strap_x     41.3
+
+# ------------------------------------------------------------------------------
+# Width rule
+# ------------------------------------------------------------------------------
+
+# The HBM path asks 1 um of Metal1 to Metal5 for each 30 mA. The figures
+# below come from DC runs of the kit devices at 1.33 A at each corner, with
+# the current split between the source strips and the guard ring that the
+# model gives (at typical, MP_PAD 30% sources and 70% ring, MN_PAD 58% and
+# 42%). The worst corner is shown.
+#
+#   source strip Metal1, 0.3 um, current along the finger to the bar
+#     MP_PAD   13.2 mA per strip    44 mA/um
+#     MN_PAD   32.7 mA per strip   109 mA/um
+#
+# Every other strap and bus meets the rule or carries its current through
+# its thickness only (strip Metal1 and Metal2 to Metal4 of the drains, ring
+# Metal1, the Metal2 under the buses). The ring band on the pad side is sized
+# for half of the ring current, 0.5 A for MP_PAD.
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layers x1 y1 x2 y2} {
+    set left   [snap [expr {min($x1, $x2)}]]
+    set right  [snap [expr {max($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set top    [snap [expr {max($y1, $y2)}]]
+    box values $left $bottom $right $top
+    foreach layer $layers {
+        paint $layer
+    }
+}
+
+# y of a device coordinate u, which grows away from the pad
+proc to_y {device u} {
+    return [expr {[dict get $device centre] + [dict get $device sign] * $u}]
+}
+
+proc urect {device layers x1 u1 x2 u2} {
+    rect $layers $x1 [to_y $device $u1] $x2 [to_y $device $u2]
+}
+
+# via array kept 0.06 um inside its metal, so every cut has an endcap
+proc uvias {device layers x1 u1 x2 u2} {
+    set inset 0.06
+    urect $device $layers [expr {min($x1, $x2) + $inset}] [expr {min($u1, $u2) + $inset}] \
+        [expr {max($x1, $x2) - $inset}] [expr {max($u1, $u2) - $inset}]
+}
+
+proc bbox_of {cell layer x1 y1 x2 y2} {
+    load $cell
+    box values $x1 $y1 $x2 $y2
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+# ------------------------------------------------------------------------------
+# Device generation and measurement
+# ------------------------------------------------------------------------------
+
+# The generator calls the outer strip of an even finger count a drain, so the
+# pad side of the schematic is its source side. Only those inner strips get
+# Via1. The gate contacts sit on the side facing the pad, so the source
+# strips reach the ring on the bus side with no gate row to cross.
+proc make_device {type length fingers gate_side pad_vias} {
+    if {$gate_side eq "bottom"} {
+        set top_contact 0
+        set bottom_contact 1
+    } else {
+        set top_contact 1
+        set bottom_contact 0
+    }
+    return [magic::gencell_makecell sg13g2::$type w $::finger_width \
+        l $length nf $fingers guard 1 full_metal 1 conn_gates 1 \
+        topc $top_contact botc $bottom_contact viagate 100 \
+        viadrn 0 viasrc $pad_vias doports 0 set_y_to_guard $::guard_gap]
+}
+
+# Geometry of a generated device in its own frame, turned into the frame u
+# that grows away from the pad (sign +1 above the pad, -1 below it).
+proc measure {cell gate_layer ring_layer length sign} {
+    load $cell
+    select top cell
+    lassign [box values] cx1 cy1 cx2 cy2
+    select clear
+
+    lassign [bbox_of $cell $gate_layer $cx1 $cy1 $cx2 $cy2] gx1 gy1 gx2 gy2
+    lassign [bbox_of $cell $ring_layer $cx1 $cy1 $cx2 $cy2] rx1 ry1 rx2 ry2
+
+    # strip centres sit 0.19 um from each gate edge, drains on odd strips
+    set pitch [expr {$length + 0.38}]
+    set first_strip [expr {$gx1 - 0.19}]
+    set drain_x [expr {$first_strip + $pitch}]
+    set gate_x [expr {$gx1 + $length / 2.0}]
+    set strip_via [bbox_of $cell via1 [expr {$drain_x - 0.02}] $cy1 \
+        [expr {$drain_x + 0.02}] $cy2]
+    set gate_via [bbox_of $cell via1 [expr {$gate_x - 0.02}] $cy1 \
+        [expr {$gate_x + 0.02}] $cy2]
+    set strip_metal [bbox_of $cell allm1 [expr {$drain_x - 0.02}] [expr {$gy1 - 0.3}] \
+        [expr {$drain_x + 0.02}] [expr {$gy2 + 0.3}]]
+
+    if {$sign > 0} {
+        set via_u   [list [lindex $strip_via 1] [lindex $strip_via 3]]
+        set gate_u  [list [lindex $gate_via 1] [lindex $gate_via 3]]
+        set ring_u  [list $ry1 $ry2]
+        set metal_u [lindex $strip_metal 3]
+    } else {
+        set via_u   [list [expr {-[lindex $strip_via 3]}] [expr {-[lindex $strip_via 1]}]]
+        set gate_u  [list [expr {-[lindex $gate_via 3]}] [expr {-[lindex $gate_via 1]}]]
+        set ring_u  [list [expr {-$ry2}] [expr {-$ry1}]]
+        set metal_u [expr {-[lindex $strip_metal 1]}]
+    }
+    return [dict create pitch $pitch first_strip $first_strip via_u $via_u \
+        gate_u $gate_u ring_x [list $rx1 $rx2] ring_u $ring_u metal_u $metal_u \
+        sign $sign]
+}
+
+# ------------------------------------------------------------------------------
+# Straps of one device
+# ------------------------------------------------------------------------------
+
+proc draw_straps {device fingers gate_side} {
+    set pitch [dict get $device pitch]
+    set first [dict get $device first_strip]
+    lassign [dict get $device via_u] via_low via_high
+    lassign [dict get $device gate_u] gate_low gate_high
+    lassign [dict get $device ring_x] ring_x1 ring_x2
+    lassign [dict get $device ring_u] ring_u1 ring_u2
+    set metal_end [dict get $device metal_u]
+    set last [expr {$first + $fingers * $pitch}]
+
+    # ring centre lines
+    set west  [expr {$ring_x1 + 0.15}]
+    set east  [expr {$ring_x2 - 0.15}]
+    set inner [expr {$ring_u1 + 0.15}]
+    set outer [expr {$ring_u2 - 0.15}]
+
+    set bus_u     [expr {max($metal_end, $via_high + 0.05) + 0.25}]
+    set side_u    [expr {$gate_high + 0.3}]
+    set pad_edge  [expr {$::pad_half - abs([dict get $device centre])}]
+    set band_u    [expr {$pad_edge + 0.5}]
+    set west_edge [expr {$west - $::side_band}]
+    set east_edge [expr {$east + $::side_band}]
+
+    # Drain stacks. Each drain strip takes its current straight up from
+    # Via1 to TopVia1 along the whole finger, so its 0.2 um Metal2 to Metal4
+    # carry it only through their thickness. Narrow lines keep PAD light.
+    for {set strip 1} {$strip < $fingers} {incr strip 2} {
+        set x [expr {$first + $strip * $pitch}]
+        urect $device {metal2 metal3 metal4} [expr {$x - $::stack_half}] \
+            [expr {$via_low + 0.05}] [expr {$x + $::stack_half}] [expr {$via_high + 0.05}]
+        urect $device {metal5} [expr {$x - $::top_half}] [expr {$via_low + 0.05}] \
+            [expr {$x + $::top_half}] [expr {$via_high + 0.05}]
+        urect $device {via2 via3 via4} [expr {$x - 0.1}] [expr {$via_low + 0.1}] \
+            [expr {$x + 0.1}] $via_high
+        urect $device {via5} [expr {$x - $::top_half}] [expr {$via_low + 0.2}] \
+            [expr {$x + $::top_half}] [expr {$via_high - 0.2}]
+    }
+
+    # TopMetal1 plate over the drain stacks, joined to the pad
+    set plate_x1 [expr {$first + $pitch - 0.65}]
+    set plate_x2 [expr {$last - $pitch + 0.65}]
+    urect $device {metal6} $plate_x1 [expr {$pad_edge - 2.0}] $plate_x2 [expr {$via_high + 0.15}]
+
+    # Source strips. A draft with Metal2 to Metal4 stacks on the source
+    # strips as well extracted at about 850 fF on PAD, against 540 fF here,
+    # so each source strip carries its current along its own 0.3 um Metal1
+    # to a bar past the finger ends, with Via1 to the bus. This Metal1 misses
+    # the width rule (see Width rule).
+    for {set strip 0} {$strip <= $fingers} {incr strip 2} {
+        set x [expr {$first + $strip * $pitch}]
+        urect $device {metal1} [expr {$x - 0.15}] [expr {$metal_end - 0.5}] \
+            [expr {$x + 0.15}] [expr {$bus_u + 0.1}]
+    }
+    urect $device {metal1} [expr {$west - 0.13}] $bus_u [expr {$east + 0.13}] [expr {$outer + 1.6}]
+    uvias $device {via1} [expr {$west - 0.13}] $bus_u [expr {$east + 0.13}] [expr {$outer + 1.6}]
+
+    # ring Metal1 widened for Via1 on the pad side and both sides
+    urect $device {metal1} [expr {$west - 0.13}] [expr {$inner - 0.13}] \
+        [expr {$east + 0.13}] [expr {$inner + 0.13}]
+    urect $device {metal1} [expr {$west - 0.13}] [expr {$inner - 0.13}] \
+        [expr {$west + 0.13}] $bus_u
+    urect $device {metal1} [expr {$east - 0.13}] [expr {$inner - 0.13}] \
+        [expr {$east + 0.13}] $bus_u
+    urect $device {via1} $west [expr {$inner - 0.1}] $east [expr {$inner + 0.1}]
+    urect $device {via1} [expr {$west - 0.1}] [expr {$side_u + 0.1}] [expr {$west + 0.1}] [expr {$bus_u - 0.3}]
+    urect $device {via1} [expr {$east - 0.1}] [expr {$side_u + 0.1}] [expr {$east + 0.1}] [expr {$bus_u - 0.3}]
+
+    # ring band on the pad side
+    urect $device {metal2 metal3 metal4} $west_edge $band_u $east_edge [expr {$inner + 0.13}]
+    uvias $device {via2 via3} $west_edge $band_u $east_edge [expr {$inner + 0.13}]
+
+    # ring bands on both sides, Metal2 kept clear of the gate row
+    foreach {x1 x2} [list $west_edge [expr {$west + 0.13}] [expr {$east - 0.13}] $east_edge] {
+        urect $device {metal3 metal4} $x1 $band_u $x2 $bus_u
+        urect $device {metal2} $x1 $side_u $x2 $bus_u
+        uvias $device {via3} $x1 [expr {$inner + 0.43}] $x2 [expr {$bus_u - 0.3}]
+        uvias $device {via2} $x1 $side_u $x2 [expr {$bus_u - 0.3}]
+    }
+
+    # Metal2 under the bus, over the source bar and the ring on the bus side
+    urect $device {metal2} $west_edge $bus_u $east_edge [expr {$outer + 2.0}]
+    uvias $device {via2} $west_edge $bus_u $east_edge [expr {$outer + 2.0}]
+
+    # gate row carried out past the ring
+    if {$gate_side eq "west"} {
+        urect $device {metal2} [expr {-$::gate_strap_x - 0.15}] $gate_low $first $gate_high
+    } else {
+        urect $device {metal2} $last $gate_low [expr {$::gate_strap_x + 0.15}] $gate_high
+    }
+
+    dict set device bus_u $bus_u
+    dict set device gate_y [to_y $device [expr {($gate_low + $gate_high) / 2.0}]]
+    return $device
+}
+
+# rail bus, Metal3 and Metal4 across the cell
+proc draw_bus {device} {
+    set bus_u [dict get $device bus_u]
+    urect $device {metal3 metal4} -$::cell_half $bus_u $::cell_half \
+        [expr {$bus_u + $::bus_width}]
+    uvias $device {via3} -$::cell_half $bus_u $::cell_half \
+        [expr {$bus_u + $::bus_width}]
+}
+
+# gate strap in Metal2 from the gate row to a rail bus
+proc tie_gate {x gate_y bus_y} {
+    rect {metal2} [expr {$x - 0.15}] $gate_y [expr {$x + 0.15}] $bus_y
+    rect {via2} [expr {$x - 0.15}] [expr {$bus_y - 0.4}] \
+        [expr {$x + 0.15}] [expr {$bus_y + 0.4}]
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# At L 0.45 um the generator runs the strip Via1 to 0.15 um from the gate
+# Metal2 row (M2.b), so the NMOS columns stop 0.1 um short on the gate side.
+# At L 0.4 um it shortens them itself.
+set mp_cell [make_device sg13_hv_pmos $mp_length $mp_fingers bottom 100]
+set mn_cell [make_device sg13_hv_nmos $mn_length $mn_fingers top -99]
+
+set mp [measure $mp_cell hvpmos hvnsd $mp_length 1]
+set mn [measure $mn_cell hvnmos hvpsd $mn_length -1]
+
+# each ring's pad-side edge sits pad_to_activ outside the opening
+set activ_edge [expr {$opening_half + $pad_to_activ}]
+dict set mp centre [snap [expr {$activ_edge - [lindex [dict get $mp ring_u] 0]}]]
+dict set mn centre [snap [expr {-$activ_edge + [lindex [dict get $mn ring_u] 0]}]]
+
+# The start-up cell becomes the top cell, so that writeall has no unnamed
+# cell to refuse.
+load (UNNAMED)
+cellname rename (UNNAMED) pad_devices
+box values 0 0 0 0
+getcell $mp_cell child 0 0 parent 0 [dict get $mp centre]
+box values 0 0 0 0
+getcell $mn_cell child 0 0 parent 0 [dict get $mn centre]
+
+set mp [draw_straps $mp $mp_fingers west]
+set mn [draw_straps $mn $mn_fingers east]
+
+# ------------------------------------------------------------------------------
+# Rail buses and gate straps
+# ------------------------------------------------------------------------------
+
+draw_bus $mp
+draw_bus $mn
+
+set vdd_tap [to_y $mp [expr {[dict get $mp bus_u] + 1.0}]]
+set vss_tap [to_y $mn [expr {[dict get $mn bus_u] + 1.0}]]
+
+# MP_PAD gate to VDD, MN_PAD gate to VSS
+tie_gate -$gate_strap_x [dict get $mp gate_y] $vdd_tap
+tie_gate $gate_strap_x [dict get $mn gate_y] $vss_tap
+
+# ------------------------------------------------------------------------------
+# Bond pad
+# ------------------------------------------------------------------------------
+
+rect {metal6 metal7} -$pad_half -$pad_half $pad_half $pad_half
+rect {glass} -$opening_half -$opening_half $opening_half $opening_half
+
+# TopVia2 in a band outside the opening
+foreach sign {1 -1} {
+    rect {via6} -$via6_outer [expr {$sign * $via6_inner}] $via6_outer [expr {$sign * $via6_outer}]
+    rect {via6} [expr {$sign * $via6_inner}] -$via6_outer [expr {$sign * $via6_outer}] $via6_outer
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+box values 0 0 0 0
+label PAD c metal7
+box values 0 [snap $vdd_tap] 0 [snap $vdd_tap]
+label VDD c metal3
+box values 0 [snap $vss_tap] 0 [snap $vss_tap]
+label VSS c metal3
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+writeall force
+gds write pad_devices.gds
+quit -noprompt

@@ -30,12 +30,12 @@ The cells are listed below.
 
 | Cell | Source | Ports | Content |
 |---|---|---|---|
-| pad_devices | xschem/pad_devices.sch | PAD VDD VSS | MN_PAD 480 um (48 x 10 um, L 0.45 um), MP_PAD 640 um (64 x 10 um, L 0.4 um), drain area and perimeter of the planned layout |
+| pad_devices | xschem/pad_devices.sch, layout/pad_devices.tcl | PAD VDD VSS | MN_PAD 480 um (48 x 10 um, L 0.45 um), MP_PAD 640 um (64 x 10 um, L 0.4 um), drain area and perimeter of the drawn layout, bond pad |
 | clamp_n | xschem/clamp_n.sch | VDD VSS GATE | 20 units of sg13_hv_nmos 200 um, L 0.45 um (4000 um) |
 | clamp_p | xschem/clamp_p.sch | VDD VSS GATE | 30 units of sg13_hv_pmos 200 um, L 0.4 um (6000 um) |
 | trigger_n | xschem/trigger_n.sch | VDD VSS GATE | rhigh 1 MOhm from VDD, cap_cmim 3.7 pF to VSS, inverter 240 um / 80 um |
 | trigger_p | xschem/trigger_p.sch | VDD VSS GATE | cap_cmim 3.7 pF from VDD, rhigh 1 MOhm to VSS, inverter 80 um / 240 um |
-| esd_pad | spice/esd_pad.spice | PAD VDD VSS | pad_devices with estimated pad metal and route loads |
+| esd_pad | spice/esd_pad.spice | PAD VDD VSS | pad_devices with the resistance of its drawn paths |
 | rail_clamp | spice/rail_clamp.spice | VDD VSS | both detectors and clamps with estimated gate and bus loads |
 
 ## 2. Results
