@@ -64,4 +64,19 @@ Each case below was found by reading the plan against the specification and the 
      - After layout, a capacitance-only extraction drops the metal resistance of the discharge path, so the HBM peaks would read low once the estimated loads leave the SPICE levels.
      - medium
      - The series resistances of the pad route, finger straps and clamp buses stay in esd_pad.spice and rail_clamp.spice as resistors computed from the drawn metal. Only the capacitive estimates leave once a cell is drawn. The rule is written in both files.
-     - not built yet, listed in signoff/pending (drawn_metal_resistance)
+     - esd_pad.spice and rail_clamp.spice, each resistor with its calculation
+   * - B1
+     - The pad devices were netlisted as one instance with ng fingers, which the kit's junction model linearises above imax once for the whole device, while extraction gives one instance per finger. At 1.33 A MP_PAD dropped 9.28 V in the first form and 5.48 V per finger, so the PS and ND peaks, the sizing attempts and the pad rows all described a circuit that is never built.
+     - high
+     - The schematic now holds one instance per 10 um finger with the drawn drain area and perimeter and pre_layout=0, as extraction gives them. The sizing attempts were redone on that form with both cells extracted, and the pad rows and records re-recorded on the extraction.
+     - pad_drop record, hbm_ps and hbm_nd with both cells extracted, design notes sections 8 and 10
+   * - B2
+     - With the layout key of pad_devices set, a fault patched into its schematic alone is never simulated, so the gate-on-VSS and narrow pad device faults would pass their rows.
+     - high
+     - Both faults patch layout/pad_devices.tcl and xschem/pad_devices.sch together, and their build is ``make netlists layouts``. The clamp_n gate strap fault patches layout/clamp_n.tcl and must fail LVS.
+     - the faults group of ``signoff run`` on esd_pad.toml and clamp_n.toml
+   * - B3
+     - A drain via stack over the top 40% of each finger gives 0.15 Ohm to 0.2 Ohm per device, above the whole route estimate, and a 0.26 um Metal1 strip carries about 100 mA/um against the 30 mA/um rule.
+     - medium
+     - Contacts and Via1 run along the whole drain finger into a Metal2 strap, with a via stack on every drain strip up to TopMetal1. Each drawn path is computed as cuts times resistance per cut plus squares times sheet resistance and kept as a resistor. The source strips of pad_devices still carry their current along their own Metal1 (44 mA/um in MP_PAD, 109 mA/um in MN_PAD), because a source stack raised the pad capacitance to 852 fF. That shortfall stays open and is written down in design notes section 11.
+     - Rroute, Rstrap_vdd, Rstrap_vss, Rcell_vdd_n, Rcell_vss_n and Rstrap_n with their calculations

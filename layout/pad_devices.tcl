@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 
 # finger counts, 10 um each, even so that sources take both outer strips
-set mp_fingers 64
-set mn_fingers 48
+set mp_fingers 62
+set mn_fingers 58
 
 foreach count [list $mp_fingers $mn_fingers] {
     if {$count % 2} {
