@@ -108,7 +108,7 @@ alterparam link_vdd = 1T
 alterparam r_vdd = 1
 alterparam plug = 1
 reset
-tran 1n 30u 0 20n uic
+tran 1n 30u 0 100n uic
 let vgate_n = v(xdie.xrail.gate_n) - v(vss_die)
 let vgate_p = v(vdd_die) - v(xdie.xrail.gate_p)
 let vrail = v(vdd_die) - v(vss_die)

@@ -7,7 +7,7 @@
 * current never reaches its level.
 unset vth_n
 unset vth_p
-dc vsweep 0 $&vth_top 2m
+dc vsweep 0 $&vth_top 10m
 let id_n = -i(vds_n)
 let id_p = -i(vds_p)
 let level_n = wl_n*100n
