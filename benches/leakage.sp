@@ -18,7 +18,7 @@ Vsupply  vdd_b    0      pwl(0 0 100u {vdd})
 
 .control
 set num_threads=1
-tran 20n 300u uic
+tran 20n 300u 0 1u uic
 
 * Read from a transient, because a failed operating point would pass silently.
 * The window starts 150 us after the ramp, past 30 detector time constants.

@@ -17,7 +17,9 @@ Vsupply  vdd_b  0  pwl(0 0 100u {vdd})
 
 .control
 set num_threads=1
-tran 20n 150u uic
+* The step is capped at 0.5 us, against the 4 us detector time constant, and
+* the truncation error control shortens it at any faster event.
+tran 20n 150u 0 0.5u uic
 
 * The figure is the whole supply current, so the displacement current of the
 * rails, the package and the detector capacitors is included with the clamps.
