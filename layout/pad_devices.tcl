@@ -2,13 +2,15 @@
 # pad_devices.tcl   bond pad and pad devices of esd_pad
 # ------------------------------------------------------------------------------
 
-# finger counts, 10 um each, even so that sources take both outer strips
+# Finger counts, 10 um each. Every device is drawn as two-finger units, and
+# its middle unit carries the guard ring, so each count must be twice an odd
+# number.
 set mp_fingers 62
 set mn_fingers 58
 
 foreach count [list $mp_fingers $mn_fingers] {
-    if {$count % 2} {
-        error "finger counts must be even, got $count"
+    if {$count % 4 != 2} {
+        error "finger counts must be twice an odd number, got $count"
     }
 }
 
@@ -19,6 +21,12 @@ foreach count [list $mp_fingers $mn_fingers] {
 set finger_width     10
 set mp_length        0.4
 set mn_length        0.45
+
+# Source straps, Metal1. MP_PAD's is wider than its current asks, because the
+# two contact columns of a merged source strip need 0.18 um between them
+# (Cnt.b).
+set mp_strap         0.6
+set mn_strap         1.1
 
 # bond pad, centred on the origin
 set pad_half         40
@@ -31,8 +39,10 @@ set pad_to_activ     11.5
 
 # The guard ring is moved out so that its Metal2 clears the gate Metal2 row
 # (Mn.e) and its implant clears the gate ends on the side with no gate
-# contact (pSD.i1, pSD.j1).
+# contact (pSD.i1, pSD.j1). On the other sides its centre line keeps the
+# generator's own distance from the outer source diffusion.
 set guard_gap        0.7
+set ring_space       0.36
 
 # drain stack half widths, Metal2 to Metal4 and Metal5
 set stack_half       0.10
@@ -41,27 +51,37 @@ set top_half         0.31
 # ring straps and buses, Metal2 to Metal4
 set side_band        8.0
 set bus_width        22.5
-set cell_half        42
-set gate_strap_x     41.3
+
+# The cell is at least 84 um wide, and grows so that each gate strap keeps
+# 1 um from the side bands. The gate straps sit 0.7 um inside the cell edge.
+set cell_half_least  42
+set strap_to_band    1.0
+set strap_inset      0.7
 
 # ------------------------------------------------------------------------------
 # Width rule
 # ------------------------------------------------------------------------------
 
-# The HBM path asks 1 um of Metal1 to Metal5 for each 30 mA. The figures
+# The HBM path asks 1 um of Metal1 to Metal5 for each 30 mA. The currents
 # below come from DC runs of the kit devices at 1.33 A at each corner, with
-# the current split between the source strips and the guard ring that the
-# model gives (at typical, MP_PAD 30% sources and 70% ring, MN_PAD 58% and
-# 42%). The worst corner is shown.
+# the split between the source strips and the guard ring that the model
+# gives (at typical, MP_PAD 30% sources and 70% ring, MN_PAD 58% and 42%).
+# The worst corner is shown.
 #
-#   source strip Metal1, 0.3 um, current along the finger to the bar
-#     MP_PAD   13.2 mA per strip    44 mA/um
-#     MN_PAD   32.7 mA per strip   109 mA/um
+#   source strap Metal1, along the finger to the bar
+#                merged strip, two fingers     end strip, one finger
+#     MP_PAD     13.2 mA  0.6 um   22 mA/um     6.6 mA  0.3 um   22 mA/um
+#     MN_PAD     32.7 mA  1.1 um   30 mA/um    16.4 mA  0.55 um  30 mA/um
 #
-# Every other strap and bus meets the rule or carries its current through
-# its thickness only (strip Metal1 and Metal2 to Metal4 of the drains, ring
-# Metal1, the Metal2 under the buses). The ring band on the pad side is sized
-# for half of the ring current, 0.5 A for MP_PAD.
+# Every source strap therefore meets the rule. Every other strap and bus
+# meets it too, or carries its current through its thickness only (strip
+# Metal1 and Metal2 to Metal4 of the drains, ring Metal1, the Metal2 under the
+# buses). The ring band on the pad side is sized for half of the ring current,
+# 0.5 A for MP_PAD.
+#
+# Note that the wider unit pitch (1.9 um for MP_PAD, 2.5 um for MN_PAD)
+# spreads the drain stacks and raises the extracted pad capacitance to
+# 634.9 fF at slow_cold, so this layout misses pad_cap.
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -109,14 +129,15 @@ proc bbox_of {cell layer x1 y1 x2 y2} {
 }
 
 # ------------------------------------------------------------------------------
-# Device generation and measurement
+# Units and measurement
 # ------------------------------------------------------------------------------
 
-# The generator calls the outer strip of an even finger count a drain, so the
-# pad side of the schematic is its source side. Only those inner strips get
-# Via1. The gate contacts sit on the side facing the pad, so the source
-# strips reach the ring on the bus side with no gate row to cross.
-proc make_device {type length fingers gate_side pad_vias} {
+# One unit is source, drain and source. The generator calls the outer strips
+# of an even finger count drains, so its source strip is the drain of the
+# schematic, and only that strip gets Via1. The gate contacts sit on the side
+# facing the pad, so the source straps reach the bar on the bus side with no
+# gate row to cross. A ring distance of zero draws no guard ring.
+proc make_unit {type length gate_side pad_vias ring_distance} {
     if {$gate_side eq "bottom"} {
         set top_contact 0
         set bottom_contact 1
@@ -124,28 +145,38 @@ proc make_device {type length fingers gate_side pad_vias} {
         set top_contact 1
         set bottom_contact 0
     }
+    if {$ring_distance > 0} {
+        set ring [list guard 1 set_x_to_guard $ring_distance set_y_to_guard $::guard_gap]
+    } else {
+        set ring [list guard 0]
+    }
     return [magic::gencell_makecell sg13g2::$type w $::finger_width \
-        l $length nf $fingers guard 1 full_metal 1 conn_gates 1 \
+        l $length nf 2 full_metal 1 conn_gates 1 \
         topc $top_contact botc $bottom_contact viagate 100 \
-        viadrn 0 viasrc $pad_vias doports 0 set_y_to_guard $::guard_gap]
+        viadrn 0 viasrc $pad_vias doports 0 {*}$ring]
 }
 
-# Geometry of a generated device in its own frame, turned into the frame u
-# that grows away from the pad (sign +1 above the pad, -1 below it).
-proc measure {cell gate_layer ring_layer length sign} {
+# u of a generator y, in the frame that grows away from the pad
+proc to_u {sign y1 y2} {
+    if {$sign > 0} {
+        return [list $y1 $y2]
+    }
+    return [list [expr {-$y2}] [expr {-$y1}]]
+}
+
+# Geometry of a unit in its own frame, with y turned into u (sign +1 above
+# the pad, -1 below it). Offsets in x are taken from the drain centre.
+proc measure_unit {cell gate_layer diff_layer length sign} {
     load $cell
     select top cell
     lassign [box values] cx1 cy1 cx2 cy2
     select clear
 
     lassign [bbox_of $cell $gate_layer $cx1 $cy1 $cx2 $cy2] gx1 gy1 gx2 gy2
-    lassign [bbox_of $cell $ring_layer $cx1 $cy1 $cx2 $cy2] rx1 ry1 rx2 ry2
-
-    # strip centres sit 0.19 um from each gate edge, drains on odd strips
-    set pitch [expr {$length + 0.38}]
-    set first_strip [expr {$gx1 - 0.19}]
-    set drain_x [expr {$first_strip + $pitch}]
+    lassign [bbox_of $cell $diff_layer $cx1 $cy1 $cx2 $cy2] dx1
+    set drain_x [expr {($gx1 + $gx2) / 2.0}]
     set gate_x [expr {$gx1 + $length / 2.0}]
+
     set strip_via [bbox_of $cell via1 [expr {$drain_x - 0.02}] $cy1 \
         [expr {$drain_x + 0.02}] $cy2]
     set gate_via [bbox_of $cell via1 [expr {$gate_x - 0.02}] $cy1 \
@@ -153,35 +184,98 @@ proc measure {cell gate_layer ring_layer length sign} {
     set strip_metal [bbox_of $cell allm1 [expr {$drain_x - 0.02}] [expr {$gy1 - 0.3}] \
         [expr {$drain_x + 0.02}] [expr {$gy2 + 0.3}]]
 
+    # the source contact Metal1 between the outer diffusion edge and the gate
+    set source_metal [bbox_of $cell allm1 $dx1 $gy1 $gx1 $gy2]
+
     if {$sign > 0} {
-        set via_u   [list [lindex $strip_via 1] [lindex $strip_via 3]]
-        set gate_u  [list [lindex $gate_via 1] [lindex $gate_via 3]]
-        set ring_u  [list $ry1 $ry2]
         set metal_u [lindex $strip_metal 3]
     } else {
-        set via_u   [list [expr {-[lindex $strip_via 3]}] [expr {-[lindex $strip_via 1]}]]
-        set gate_u  [list [expr {-[lindex $gate_via 3]}] [expr {-[lindex $gate_via 1]}]]
-        set ring_u  [list [expr {-$ry2}] [expr {-$ry1}]]
         set metal_u [expr {-[lindex $strip_metal 1]}]
     }
-    return [dict create pitch $pitch first_strip $first_strip via_u $via_u \
-        gate_u $gate_u ring_x [list $rx1 $rx2] ring_u $ring_u metal_u $metal_u \
-        sign $sign]
+    return [dict create sign $sign \
+        diff_half [expr {$drain_x - $dx1}] \
+        strap_edge [expr {$drain_x - [lindex $source_metal 2]}] \
+        channel_u [to_u $sign $gy1 $gy2] \
+        via_u [to_u $sign [lindex $strip_via 1] [lindex $strip_via 3]] \
+        gate_u [to_u $sign [lindex $gate_via 1] [lindex $gate_via 3]] \
+        metal_u $metal_u]
+}
+
+# guard ring of the middle unit
+proc measure_ring {device cell ring_layer} {
+    load $cell
+    select top cell
+    lassign [box values] cx1 cy1 cx2 cy2
+    select clear
+    lassign [bbox_of $cell $ring_layer $cx1 $cy1 $cx2 $cy2] rx1 ry1 rx2 ry2
+    dict set device ring_x [list $rx1 $rx2]
+    dict set device ring_u [to_u [dict get $device sign] $ry1 $ry2]
+    return $device
+}
+
+# Units sit at one pitch, so that the outer source strips of neighbours and
+# the diffusion painted between them form one merged source strip. The
+# source strap spans it between the contact Metal1 edges, so the drain keeps
+# its own spacing to the source metal.
+proc make_device {type gate_layer diff_layer ring_layer length fingers strap \
+        gate_side pad_vias sign} {
+    set unit [make_unit $type $length $gate_side $pad_vias 0]
+    set device [measure_unit $unit $gate_layer $diff_layer $length $sign]
+
+    set units [expr {$fingers / 2}]
+    set pitch [expr {$strap + 2 * [dict get $device strap_edge]}]
+    set drains {}
+    for {set index 0} {$index < $units} {incr index} {
+        lappend drains [expr {($index - ($units - 1) / 2.0) * $pitch}]
+    }
+
+    set ring_distance [expr {$units * $pitch / 2.0 + $::ring_space \
+        - [dict get $device diff_half]}]
+    set middle [make_unit $type $length $gate_side $pad_vias $ring_distance]
+    set device [measure_ring $device $middle $ring_layer]
+
+    dict set device unit $unit
+    dict set device middle $middle
+    dict set device pitch $pitch
+    dict set device drains $drains
+    dict set device diff_layer $diff_layer
+    return $device
+}
+
+proc place_units {device} {
+    set middle [expr {[llength [dict get $device drains]] / 2}]
+    set index 0
+    foreach x [dict get $device drains] {
+        if {$index == $middle} {
+            set cell [dict get $device middle]
+        } else {
+            set cell [dict get $device unit]
+        }
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [snap $x] [dict get $device centre]
+        incr index
+    }
 }
 
 # ------------------------------------------------------------------------------
 # Straps of one device
 # ------------------------------------------------------------------------------
 
-proc draw_straps {device fingers gate_side} {
+proc draw_straps {device gate_side} {
     set pitch [dict get $device pitch]
-    set first [dict get $device first_strip]
+    set drains [dict get $device drains]
+    set diff_half [dict get $device diff_half]
+    set strap_edge [dict get $device strap_edge]
+    lassign [dict get $device channel_u] channel_low channel_high
     lassign [dict get $device via_u] via_low via_high
     lassign [dict get $device gate_u] gate_low gate_high
     lassign [dict get $device ring_x] ring_x1 ring_x2
     lassign [dict get $device ring_u] ring_u1 ring_u2
     set metal_end [dict get $device metal_u]
-    set last [expr {$first + $fingers * $pitch}]
+    set first [lindex $drains 0]
+    set last [lindex $drains end]
+    set start [expr {$first - $pitch / 2.0}]
+    set end [expr {$last + $pitch / 2.0}]
 
     # ring centre lines
     set west  [expr {$ring_x1 + 0.15}]
@@ -199,8 +293,7 @@ proc draw_straps {device fingers gate_side} {
     # Drain stacks. Each drain strip takes its current straight up from
     # Via1 to TopVia1 along the whole finger, so its 0.2 um Metal2 to Metal4
     # carry it only through their thickness. Narrow lines keep PAD light.
-    for {set strip 1} {$strip < $fingers} {incr strip 2} {
-        set x [expr {$first + $strip * $pitch}]
+    foreach x $drains {
         urect $device {metal2 metal3 metal4} [expr {$x - $::stack_half}] \
             [expr {$via_low + 0.05}] [expr {$x + $::stack_half}] [expr {$via_high + 0.05}]
         urect $device {metal5} [expr {$x - $::top_half}] [expr {$via_low + 0.05}] \
@@ -212,19 +305,28 @@ proc draw_straps {device fingers gate_side} {
     }
 
     # TopMetal1 plate over the drain stacks, joined to the pad
-    set plate_x1 [expr {$first + $pitch - 0.65}]
-    set plate_x2 [expr {$last - $pitch + 0.65}]
-    urect $device {metal6} $plate_x1 [expr {$pad_edge - 2.0}] $plate_x2 [expr {$via_high + 0.15}]
+    urect $device {metal6} [expr {$first - 0.65}] [expr {$pad_edge - 2.0}] \
+        [expr {$last + 0.65}] [expr {$via_high + 0.15}]
 
-    # Source strips. A draft with Metal2 to Metal4 stacks on the source
-    # strips as well extracted at about 850 fF on PAD, against 540 fF here,
-    # so each source strip carries its current along its own 0.3 um Metal1
-    # to a bar past the finger ends, with Via1 to the bus. This Metal1 misses
-    # the width rule (see Width rule).
-    for {set strip 0} {$strip <= $fingers} {incr strip 2} {
-        set x [expr {$first + $strip * $pitch}]
-        urect $device {metal1} [expr {$x - 0.15}] [expr {$metal_end - 0.5}] \
-            [expr {$x + 0.15}] [expr {$bus_u + 0.1}]
+    # Merged source strips. The diffusion between neighbouring units, and
+    # past the end units, is painted here. A draft with Metal2 to Metal4
+    # stacks on the source strips extracted at about 850 fF on PAD, so each
+    # source strip carries its current along its Metal1 strap to a bar past
+    # the finger ends, with Via1 to the bus.
+    set edges [concat $start $drains $end]
+    for {set index 1} {$index < [llength $edges]} {incr index} {
+        set left [lindex $edges [expr {$index - 1}]]
+        set right [lindex $edges $index]
+        set diff_left [expr {$index == 1 ? $left : $left + $diff_half}]
+        set diff_right [expr {$index == [llength $edges] - 1 ? $right : $right - $diff_half}]
+        set metal_left [expr {$index == 1 ? $left : $left + $strap_edge}]
+        set metal_right [expr {$index == [llength $edges] - 1 ? $right : $right - $strap_edge}]
+        if {$diff_right - $diff_left > 0.001} {
+            urect $device [list [dict get $device diff_layer]] $diff_left $channel_low \
+                $diff_right $channel_high
+        }
+        urect $device {metal1} $metal_left [expr {$channel_low + 0.07}] \
+            $metal_right [expr {$bus_u + 0.1}]
     }
     urect $device {metal1} [expr {$west - 0.13}] $bus_u [expr {$east + 0.13}] [expr {$outer + 1.6}]
     uvias $device {via1} [expr {$west - 0.13}] $bus_u [expr {$east + 0.13}] [expr {$outer + 1.6}]
@@ -256,11 +358,11 @@ proc draw_straps {device fingers gate_side} {
     urect $device {metal2} $west_edge $bus_u $east_edge [expr {$outer + 2.0}]
     uvias $device {via2} $west_edge $bus_u $east_edge [expr {$outer + 2.0}]
 
-    # gate row carried out past the ring
+    # gate row joined across the units and carried out past the ring
     if {$gate_side eq "west"} {
-        urect $device {metal2} [expr {-$::gate_strap_x - 0.15}] $gate_low $first $gate_high
+        urect $device {metal2} [expr {-$::gate_strap_x - 0.15}] $gate_low $end $gate_high
     } else {
-        urect $device {metal2} $last $gate_low [expr {$::gate_strap_x + 0.15}] $gate_high
+        urect $device {metal2} $start $gate_low [expr {$::gate_strap_x + 0.15}] $gate_high
     }
 
     dict set device bus_u $bus_u
@@ -291,28 +393,36 @@ proc tie_gate {x gate_y bus_y} {
 # At L 0.45 um the generator runs the strip Via1 to 0.15 um from the gate
 # Metal2 row (M2.b), so the NMOS columns stop 0.1 um short on the gate side.
 # At L 0.4 um it shortens them itself.
-set mp_cell [make_device sg13_hv_pmos $mp_length $mp_fingers bottom 100]
-set mn_cell [make_device sg13_hv_nmos $mn_length $mn_fingers top -99]
-
-set mp [measure $mp_cell hvpmos hvnsd $mp_length 1]
-set mn [measure $mn_cell hvnmos hvpsd $mn_length -1]
+set mp [make_device sg13_hv_pmos hvpmos hvpdiff hvnsd $mp_length $mp_fingers \
+    $mp_strap bottom 100 1]
+set mn [make_device sg13_hv_nmos hvnmos hvndiff hvpsd $mn_length $mn_fingers \
+    $mn_strap top -99 -1]
 
 # each ring's pad-side edge sits pad_to_activ outside the opening
 set activ_edge [expr {$opening_half + $pad_to_activ}]
 dict set mp centre [snap [expr {$activ_edge - [lindex [dict get $mp ring_u] 0]}]]
 dict set mn centre [snap [expr {-$activ_edge + [lindex [dict get $mn ring_u] 0]}]]
 
+# cell width from the wider device
+set band_edge 0
+foreach device [list $mp $mn] {
+    foreach x [dict get $device ring_x] {
+        set band_edge [expr {max($band_edge, abs($x) - 0.15 + $side_band)}]
+    }
+}
+set gate_strap_x [snap [expr {max($cell_half_least - $strap_inset, \
+    $band_edge + $strap_to_band + 0.15)}]]
+set cell_half [snap [expr {$gate_strap_x + $strap_inset}]]
+
 # The start-up cell becomes the top cell, so that writeall has no unnamed
 # cell to refuse.
 load (UNNAMED)
 cellname rename (UNNAMED) pad_devices
-box values 0 0 0 0
-getcell $mp_cell child 0 0 parent 0 [dict get $mp centre]
-box values 0 0 0 0
-getcell $mn_cell child 0 0 parent 0 [dict get $mn centre]
+place_units $mp
+place_units $mn
 
-set mp [draw_straps $mp $mp_fingers west]
-set mn [draw_straps $mn $mn_fingers east]
+set mp [draw_straps $mp west]
+set mn [draw_straps $mn east]
 
 # ------------------------------------------------------------------------------
 # Rail buses and gate straps
