@@ -2,15 +2,13 @@
 # pad_devices.tcl   bond pad and pad devices of esd_pad
 # ------------------------------------------------------------------------------
 
-# Finger counts, 10 um each. Every device is drawn as two-finger units, and
-# its middle unit carries the guard ring, so each count must be twice an odd
-# number.
+# finger counts, 10 um each, even so that every device is whole units
 set mp_fingers 62
 set mn_fingers 58
 
 foreach count [list $mp_fingers $mn_fingers] {
-    if {$count % 4 != 2} {
-        error "finger counts must be twice an odd number, got $count"
+    if {$count % 2} {
+        error "finger counts must be even, got $count"
     }
 }
 
@@ -22,11 +20,18 @@ set finger_width     10
 set mp_length        0.4
 set mn_length        0.45
 
-# Source straps, Metal1. MP_PAD's is wider than its current asks, because the
-# two contact columns of a merged source strip need 0.18 um between them
-# (Cnt.b).
-set mp_strap         0.6
+# Source straps, Metal1, with their width at the bar (see Width rule), and
+# unit pitch. MP_PAD's units share their outer source strips, and its straps
+# widen over the gates. MN_PAD's straps are too wide for that, so its units
+# are spread until the two contact columns of a merged source strip clear
+# each other (Cnt.b). Strap Metal1 near the drain costs more pad capacitance
+# than a wider pitch, which is why MN_PAD is not drawn at 2.0 um. Each strap
+# is drawn in strap_steps steps along the finger.
+set mp_strap         0.46
+set mp_pitch         1.56
 set mn_strap         1.1
+set mn_pitch         2.3
+set strap_steps      8
 
 # bond pad, centred on the origin
 set pad_half         40
@@ -62,26 +67,27 @@ set strap_inset      0.7
 # Width rule
 # ------------------------------------------------------------------------------
 
-# The HBM path asks 1 um of Metal1 to Metal5 for each 30 mA. The currents
-# below come from DC runs of the kit devices at 1.33 A at each corner, with
-# the split between the source strips and the guard ring that the model
-# gives (at typical, MP_PAD 30% sources and 70% ring, MN_PAD 58% and 42%).
-# The worst corner is shown.
+# The HBM path asks 1 um of Metal1 to Metal5 for each 30 mA. A source strap
+# gathers its current evenly along the finger, so the figures below are at
+# the bar, and every step is as wide as the current at its own bus-side end
+# asks. Each current is the larger of two figures at the worst corner: a DC
+# run of one kit finger carrying 1.33 A over the finger count, and the strip
+# current recorded for the earlier single-device drawing (13.2 mA for MP_PAD
+# at 62 fingers, 32.7 mA for MN_PAD at 58), scaled to the present count by the
+# same run. Fewer fingers raise every strap current, so the widths must follow
+# the counts.
 #
-#   source strap Metal1, along the finger to the bar
-#                merged strip, two fingers     end strip, one finger
-#     MP_PAD     13.2 mA  0.6 um   22 mA/um     6.6 mA  0.3 um   22 mA/um
-#     MN_PAD     32.7 mA  1.1 um   30 mA/um    16.4 mA  0.55 um  30 mA/um
+#                merged strap, two fingers       end strap, one finger
+#     MP_PAD     13.8 mA  0.46 um  29.9 mA/um    6.9 mA  0.28 um  24.6 mA/um
+#     MN_PAD     32.7 mA  1.10 um  29.7 mA/um   16.4 mA  0.55 um  29.7 mA/um
 #
-# Every source strap therefore meets the rule. Every other strap and bus
-# meets it too, or carries its current through its thickness only (strip
-# Metal1 and Metal2 to Metal4 of the drains, ring Metal1, the Metal2 under the
-# buses). The ring band on the pad side is sized for half of the ring current,
-# 0.5 A for MP_PAD.
+# Every other strap and bus meets the rule too, or carries its current
+# through its thickness only (strip Metal1 and Metal2 to Metal4 of the
+# drains, ring Metal1, the Metal2 under the buses). The ring band on the pad
+# side is sized for half of the ring current, 0.5 A for MP_PAD.
 #
-# Note that the wider unit pitch (1.9 um for MP_PAD, 2.5 um for MN_PAD)
-# spreads the drain stacks and raises the extracted pad capacitance to
-# 634.9 fF at slow_cold, so this layout misses pad_cap.
+# Note that at these counts the extracted pad capacitance is 621.0 fF at
+# slow_cold, so this layout misses pad_cap.
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -213,30 +219,36 @@ proc measure_ring {device cell ring_layer} {
     return $device
 }
 
-# Units sit at one pitch, so that the outer source strips of neighbours and
-# the diffusion painted between them form one merged source strip. The
-# source strap spans it between the contact Metal1 edges, so the drain keeps
-# its own spacing to the source metal.
+# Units sit at one pitch, and the outer source strips of neighbours, with
+# the diffusion painted between them, form one merged source strip. At a
+# pitch of twice the gate length plus 0.76 um the two strips coincide,
+# otherwise their contact columns need 0.18 um between them (Cnt.b). The
+# middle unit carries the guard ring. With an even number of units it sits
+# half a pitch east of the centre, and its ring is sized for the west end.
 proc make_device {type gate_layer diff_layer ring_layer length fingers strap \
-        gate_side pad_vias sign} {
+        pitch gate_side pad_vias sign} {
     set unit [make_unit $type $length $gate_side $pad_vias 0]
     set device [measure_unit $unit $gate_layer $diff_layer $length $sign]
 
     set units [expr {$fingers / 2}]
-    set pitch [expr {$strap + 2 * [dict get $device strap_edge]}]
     set drains {}
     for {set index 0} {$index < $units} {incr index} {
         lappend drains [expr {($index - ($units - 1) / 2.0) * $pitch}]
     }
 
-    set ring_distance [expr {$units * $pitch / 2.0 + $::ring_space \
-        - [dict get $device diff_half]}]
+    set diff_half [dict get $device diff_half]
+    set reach [expr {max($pitch / 2.0, $diff_half)}]
+    set ring_distance [expr {($units / 2) * $pitch + $reach + $::ring_space - $diff_half}]
     set middle [make_unit $type $length $gate_side $pad_vias $ring_distance]
     set device [measure_ring $device $middle $ring_layer]
+    set offset [lindex $drains [expr {$units / 2}]]
+    dict set device ring_x [lmap x [dict get $device ring_x] {expr {$x + $offset}}]
 
     dict set device unit $unit
     dict set device middle $middle
+    dict set device strap $strap
     dict set device pitch $pitch
+    dict set device reach $reach
     dict set device drains $drains
     dict set device diff_layer $diff_layer
     return $device
@@ -261,8 +273,31 @@ proc place_units {device} {
 # Straps of one device
 # ------------------------------------------------------------------------------
 
+# Steps of a source strap, each as u1 u2 width. A step is as wide as the
+# current at its bus-side end asks, and never narrower than the contact
+# Metal1 that it joins. The last step runs on to the bar.
+proc strap_profile {device width least bus_u} {
+    lassign [dict get $device channel_u] channel_low channel_high
+    set step_length [expr {($channel_high - $channel_low) / $::strap_steps}]
+    set steps {}
+    for {set step 1} {$step <= $::strap_steps} {incr step} {
+        set u1 [expr {$channel_low + ($step - 1) * $step_length}]
+        set u2 [expr {$channel_low + $step * $step_length}]
+        if {$step == 1} {
+            set u1 [expr {$channel_low + 0.07}]
+        }
+        if {$step == $::strap_steps} {
+            set u2 [expr {$bus_u + 0.1}]
+        }
+        lappend steps $u1 $u2 [expr {max($width * $step / $::strap_steps, $least)}]
+    }
+    return $steps
+}
+
 proc draw_straps {device gate_side} {
     set pitch [dict get $device pitch]
+    set strap [dict get $device strap]
+    set reach [dict get $device reach]
     set drains [dict get $device drains]
     set diff_half [dict get $device diff_half]
     set strap_edge [dict get $device strap_edge]
@@ -274,8 +309,8 @@ proc draw_straps {device gate_side} {
     set metal_end [dict get $device metal_u]
     set first [lindex $drains 0]
     set last [lindex $drains end]
-    set start [expr {$first - $pitch / 2.0}]
-    set end [expr {$last + $pitch / 2.0}]
+    set start [expr {$first - $reach}]
+    set end [expr {$last + $reach}]
 
     # ring centre lines
     set west  [expr {$ring_x1 + 0.15}]
@@ -308,25 +343,47 @@ proc draw_straps {device gate_side} {
     urect $device {metal6} [expr {$first - 0.65}] [expr {$pad_edge - 2.0}] \
         [expr {$last + 0.65}] [expr {$via_high + 0.15}]
 
-    # Merged source strips. The diffusion between neighbouring units, and
-    # past the end units, is painted here. A draft with Metal2 to Metal4
-    # stacks on the source strips extracted at about 850 fF on PAD, so each
-    # source strip carries its current along its Metal1 strap to a bar past
-    # the finger ends, with Via1 to the bus.
-    set edges [concat $start $drains $end]
-    for {set index 1} {$index < [llength $edges]} {incr index} {
-        set left [lindex $edges [expr {$index - 1}]]
-        set right [lindex $edges $index]
-        set diff_left [expr {$index == 1 ? $left : $left + $diff_half}]
-        set diff_right [expr {$index == [llength $edges] - 1 ? $right : $right - $diff_half}]
-        set metal_left [expr {$index == 1 ? $left : $left + $strap_edge}]
-        set metal_right [expr {$index == [llength $edges] - 1 ? $right : $right - $strap_edge}]
-        if {$diff_right - $diff_left > 0.001} {
-            urect $device [list [dict get $device diff_layer]] $diff_left $channel_low \
-                $diff_right $channel_high
+    # Source diffusion between neighbouring units and past the end units
+    if {$reach - $diff_half > 0.001} {
+        urect $device [list [dict get $device diff_layer]] $start $channel_low \
+            [expr {$first - $diff_half}] $channel_high
+        urect $device [list [dict get $device diff_layer]] [expr {$last + $diff_half}] \
+            $channel_low $end $channel_high
+    }
+    for {set index 1} {$index < [llength $drains]} {incr index} {
+        set left [expr {[lindex $drains [expr {$index - 1}]] + $diff_half}]
+        set right [expr {[lindex $drains $index] - $diff_half}]
+        if {$right - $left > 0.001} {
+            urect $device [list [dict get $device diff_layer]] $left $channel_low \
+                $right $channel_high
         }
-        urect $device {metal1} $metal_left [expr {$channel_low + 0.07}] \
-            $metal_right [expr {$bus_u + 0.1}]
+    }
+
+    # With an even number of units the ring keeps one pitch spare on the east
+    # side. The end source diffusion is carried across it, because the thick
+    # oxide of a ring standing alone is narrower than TGO.f allows.
+    if {[llength $drains] % 2 == 0} {
+        urect $device [list [dict get $device diff_layer]] [expr {$last + $diff_half}] \
+            $channel_low [expr {$end + $pitch}] $channel_high
+    }
+
+    # Source straps. A draft with Metal2 to Metal4 stacks on the source
+    # strips extracted at about 850 fF on PAD, so each source strip carries
+    # its current along its Metal1 strap to a bar past the finger ends, with
+    # Via1 to the bus. An end strap carries half the current of the others
+    # and grows inward from the outer edge of its diffusion.
+    set contact_span [expr {$pitch - 2 * $strap_edge}]
+    for {set index 1} {$index < [llength $drains]} {incr index} {
+        set middle [expr {([lindex $drains [expr {$index - 1}]] + [lindex $drains $index]) / 2.0}]
+        foreach {u1 u2 width} [strap_profile $device $strap $contact_span $bus_u] {
+            urect $device {metal1} [expr {$middle - $width / 2.0}] $u1 \
+                [expr {$middle + $width / 2.0}] $u2
+        }
+    }
+    foreach {u1 u2 width} [strap_profile $device [expr {$strap / 2.0}] \
+            [expr {$reach - $strap_edge}] $bus_u] {
+        urect $device {metal1} $start $u1 [expr {$start + $width}] $u2
+        urect $device {metal1} [expr {$end - $width}] $u1 $end $u2
     }
     urect $device {metal1} [expr {$west - 0.13}] $bus_u [expr {$east + 0.13}] [expr {$outer + 1.6}]
     uvias $device {via1} [expr {$west - 0.13}] $bus_u [expr {$east + 0.13}] [expr {$outer + 1.6}]
@@ -394,9 +451,9 @@ proc tie_gate {x gate_y bus_y} {
 # Metal2 row (M2.b), so the NMOS columns stop 0.1 um short on the gate side.
 # At L 0.4 um it shortens them itself.
 set mp [make_device sg13_hv_pmos hvpmos hvpdiff hvnsd $mp_length $mp_fingers \
-    $mp_strap bottom 100 1]
+    $mp_strap $mp_pitch bottom 100 1]
 set mn [make_device sg13_hv_nmos hvnmos hvndiff hvpsd $mn_length $mn_fingers \
-    $mn_strap top -99 -1]
+    $mn_strap $mn_pitch top -99 -1]
 
 # each ring's pad-side edge sits pad_to_activ outside the opening
 set activ_edge [expr {$opening_half + $pad_to_activ}]
