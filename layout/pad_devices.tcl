@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 
 # finger counts, 10 um each, even so that every device is whole units
-set mp_fingers 62
-set mn_fingers 58
+set mp_fingers 60
+set mn_fingers 54
 
 foreach count [list $mp_fingers $mn_fingers] {
     if {$count % 2} {
@@ -27,9 +27,9 @@ set mn_length        0.45
 # each other (Cnt.b). Strap Metal1 near the drain costs more pad capacitance
 # than a wider pitch, which is why MN_PAD is not drawn at 2.0 um. Each strap
 # is drawn in strap_steps steps along the finger.
-set mp_strap         0.46
+set mp_strap         0.48
 set mp_pitch         1.56
-set mn_strap         1.1
+set mn_strap         1.21
 set mn_pitch         2.3
 set strap_steps      8
 
@@ -77,17 +77,14 @@ set strap_inset      0.7
 # same run. Fewer fingers raise every strap current, so the widths must follow
 # the counts.
 #
-#                merged strap, two fingers       end strap, one finger
-#     MP_PAD     13.8 mA  0.46 um  29.9 mA/um    6.9 mA  0.28 um  24.6 mA/um
-#     MN_PAD     32.7 mA  1.10 um  29.7 mA/um   16.4 mA  0.55 um  29.7 mA/um
+#                merged strap, two fingers        end strap, one finger
+#     MP_PAD     14.3 mA  0.48 um  29.8 mA/um     7.2 mA  0.28 um   25.6 mA/um
+#     MN_PAD     36.1 mA  1.21 um  29.8 mA/um    18.0 mA  0.605 um  29.8 mA/um
 #
 # Every other strap and bus meets the rule too, or carries its current
 # through its thickness only (strip Metal1 and Metal2 to Metal4 of the
 # drains, ring Metal1, the Metal2 under the buses). The ring band on the pad
 # side is sized for half of the ring current, 0.5 A for MP_PAD.
-#
-# Note that at these counts the extracted pad capacitance is 621.0 fF at
-# slow_cold, so this layout misses pad_cap.
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
