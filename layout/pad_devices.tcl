@@ -367,8 +367,8 @@ proc draw_straps {device gate_side} {
     # Source straps. A draft with Metal2 to Metal4 stacks on the source
     # strips extracted at about 850 fF on PAD, so each source strip carries
     # its current along its Metal1 strap to a bar past the finger ends, with
-    # Via1 to the bus. An end strap carries half the current of the others
-    # and grows inward from the outer edge of its diffusion.
+    # Via1 to the bus. An end strap carries half the current of the others,
+    # and its steps grow inward from its outer edge.
     set contact_span [expr {$pitch - 2 * $strap_edge}]
     for {set index 1} {$index < [llength $drains]} {incr index} {
         set middle [expr {([lindex $drains [expr {$index - 1}]] + [lindex $drains $index]) / 2.0}]
