@@ -2,9 +2,9 @@
 # pad_devices.tcl   bond pad and pad devices of esd_pad
 # ------------------------------------------------------------------------------
 
-# finger counts, 10 um each, even so that sources take both outer strips
-set mp_fingers 62
-set mn_fingers 58
+# finger counts, 10 um each, even so that every device is whole units
+set mp_fingers 60
+set mn_fingers 54
 
 foreach count [list $mp_fingers $mn_fingers] {
     if {$count % 2} {
@@ -20,6 +20,19 @@ set finger_width     10
 set mp_length        0.4
 set mn_length        0.45
 
+# Source straps, Metal1, with their width at the bar (see Width rule), and
+# unit pitch. MP_PAD's units share their outer source strips, and its straps
+# widen over the gates. MN_PAD's straps are too wide for that, so its units
+# are spread until the two contact columns of a merged source strip clear
+# each other (Cnt.b). Strap Metal1 near the drain costs more pad capacitance
+# than a wider pitch, which is why MN_PAD is not drawn at 2.0 um. Each strap
+# is drawn in strap_steps steps along the finger.
+set mp_strap         0.48
+set mp_pitch         1.56
+set mn_strap         1.21
+set mn_pitch         2.3
+set strap_steps      8
+
 # bond pad, centred on the origin
 set pad_half         40
 set opening_half     33
@@ -31,8 +44,10 @@ set pad_to_activ     11.5
 
 # The guard ring is moved out so that its Metal2 clears the gate Metal2 row
 # (Mn.e) and its implant clears the gate ends on the side with no gate
-# contact (pSD.i1, pSD.j1).
+# contact (pSD.i1, pSD.j1). On the other sides its centre line keeps the
+# generator's own distance from the outer source diffusion.
 set guard_gap        0.7
+set ring_space       0.36
 
 # drain stack half widths, Metal2 to Metal4 and Metal5
 set stack_half       0.10
@@ -41,27 +56,35 @@ set top_half         0.31
 # ring straps and buses, Metal2 to Metal4
 set side_band        8.0
 set bus_width        22.5
-set cell_half        42
-set gate_strap_x     41.3
+
+# The cell is at least 84 um wide, and grows so that each gate strap keeps
+# 1 um from the side bands. The gate straps sit 0.7 um inside the cell edge.
+set cell_half_least  42
+set strap_to_band    1.0
+set strap_inset      0.7
 
 # ------------------------------------------------------------------------------
 # Width rule
 # ------------------------------------------------------------------------------
 
-# The HBM path asks 1 um of Metal1 to Metal5 for each 30 mA. The figures
-# below come from DC runs of the kit devices at 1.33 A at each corner, with
-# the current split between the source strips and the guard ring that the
-# model gives (at typical, MP_PAD 30% sources and 70% ring, MN_PAD 58% and
-# 42%). The worst corner is shown.
+# The HBM path asks 1 um of Metal1 to Metal5 for each 30 mA. A source strap
+# gathers its current evenly along the finger, so the figures below are at
+# the bar, and every step is as wide as the current at its own bus-side end
+# asks. Each current is the larger of two figures at the worst corner: a DC
+# run of one kit finger carrying 1.33 A over the finger count, and the strip
+# current recorded for the earlier single-device drawing (13.2 mA for MP_PAD
+# at 62 fingers, 32.7 mA for MN_PAD at 58), scaled to the present count by the
+# same run. Fewer fingers raise every strap current, so the widths must follow
+# the counts.
 #
-#   source strip Metal1, 0.3 um, current along the finger to the bar
-#     MP_PAD   13.2 mA per strip    44 mA/um
-#     MN_PAD   32.7 mA per strip   109 mA/um
+#                merged strap, two fingers        end strap, one finger
+#     MP_PAD     14.3 mA  0.48 um  29.8 mA/um     7.2 mA  0.28 um   25.6 mA/um
+#     MN_PAD     36.1 mA  1.21 um  29.8 mA/um    18.0 mA  0.605 um  29.8 mA/um
 #
-# Every other strap and bus meets the rule or carries its current through
-# its thickness only (strip Metal1 and Metal2 to Metal4 of the drains, ring
-# Metal1, the Metal2 under the buses). The ring band on the pad side is sized
-# for half of the ring current, 0.5 A for MP_PAD.
+# Every other strap and bus meets the rule too, or carries its current
+# through its thickness only (strip Metal1 and Metal2 to Metal4 of the
+# drains, ring Metal1, the Metal2 under the buses). The ring band on the pad
+# side is sized for half of the ring current, 0.5 A for MP_PAD.
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -109,14 +132,15 @@ proc bbox_of {cell layer x1 y1 x2 y2} {
 }
 
 # ------------------------------------------------------------------------------
-# Device generation and measurement
+# Units and measurement
 # ------------------------------------------------------------------------------
 
-# The generator calls the outer strip of an even finger count a drain, so the
-# pad side of the schematic is its source side. Only those inner strips get
-# Via1. The gate contacts sit on the side facing the pad, so the source
-# strips reach the ring on the bus side with no gate row to cross.
-proc make_device {type length fingers gate_side pad_vias} {
+# One unit is source, drain and source. The generator calls the outer strips
+# of an even finger count drains, so its source strip is the drain of the
+# schematic, and only that strip gets Via1. The gate contacts sit on the side
+# facing the pad, so the source straps reach the bar on the bus side with no
+# gate row to cross. A ring distance of zero draws no guard ring.
+proc make_unit {type length gate_side pad_vias ring_distance} {
     if {$gate_side eq "bottom"} {
         set top_contact 0
         set bottom_contact 1
@@ -124,28 +148,38 @@ proc make_device {type length fingers gate_side pad_vias} {
         set top_contact 1
         set bottom_contact 0
     }
+    if {$ring_distance > 0} {
+        set ring [list guard 1 set_x_to_guard $ring_distance set_y_to_guard $::guard_gap]
+    } else {
+        set ring [list guard 0]
+    }
     return [magic::gencell_makecell sg13g2::$type w $::finger_width \
-        l $length nf $fingers guard 1 full_metal 1 conn_gates 1 \
+        l $length nf 2 full_metal 1 conn_gates 1 \
         topc $top_contact botc $bottom_contact viagate 100 \
-        viadrn 0 viasrc $pad_vias doports 0 set_y_to_guard $::guard_gap]
+        viadrn 0 viasrc $pad_vias doports 0 {*}$ring]
 }
 
-# Geometry of a generated device in its own frame, turned into the frame u
-# that grows away from the pad (sign +1 above the pad, -1 below it).
-proc measure {cell gate_layer ring_layer length sign} {
+# u of a generator y, in the frame that grows away from the pad
+proc to_u {sign y1 y2} {
+    if {$sign > 0} {
+        return [list $y1 $y2]
+    }
+    return [list [expr {-$y2}] [expr {-$y1}]]
+}
+
+# Geometry of a unit in its own frame, with y turned into u (sign +1 above
+# the pad, -1 below it). Offsets in x are taken from the drain centre.
+proc measure_unit {cell gate_layer diff_layer length sign} {
     load $cell
     select top cell
     lassign [box values] cx1 cy1 cx2 cy2
     select clear
 
     lassign [bbox_of $cell $gate_layer $cx1 $cy1 $cx2 $cy2] gx1 gy1 gx2 gy2
-    lassign [bbox_of $cell $ring_layer $cx1 $cy1 $cx2 $cy2] rx1 ry1 rx2 ry2
-
-    # strip centres sit 0.19 um from each gate edge, drains on odd strips
-    set pitch [expr {$length + 0.38}]
-    set first_strip [expr {$gx1 - 0.19}]
-    set drain_x [expr {$first_strip + $pitch}]
+    lassign [bbox_of $cell $diff_layer $cx1 $cy1 $cx2 $cy2] dx1
+    set drain_x [expr {($gx1 + $gx2) / 2.0}]
     set gate_x [expr {$gx1 + $length / 2.0}]
+
     set strip_via [bbox_of $cell via1 [expr {$drain_x - 0.02}] $cy1 \
         [expr {$drain_x + 0.02}] $cy2]
     set gate_via [bbox_of $cell via1 [expr {$gate_x - 0.02}] $cy1 \
@@ -153,35 +187,127 @@ proc measure {cell gate_layer ring_layer length sign} {
     set strip_metal [bbox_of $cell allm1 [expr {$drain_x - 0.02}] [expr {$gy1 - 0.3}] \
         [expr {$drain_x + 0.02}] [expr {$gy2 + 0.3}]]
 
+    # the source contact Metal1 between the outer diffusion edge and the gate
+    set source_metal [bbox_of $cell allm1 $dx1 $gy1 $gx1 $gy2]
+
     if {$sign > 0} {
-        set via_u   [list [lindex $strip_via 1] [lindex $strip_via 3]]
-        set gate_u  [list [lindex $gate_via 1] [lindex $gate_via 3]]
-        set ring_u  [list $ry1 $ry2]
         set metal_u [lindex $strip_metal 3]
     } else {
-        set via_u   [list [expr {-[lindex $strip_via 3]}] [expr {-[lindex $strip_via 1]}]]
-        set gate_u  [list [expr {-[lindex $gate_via 3]}] [expr {-[lindex $gate_via 1]}]]
-        set ring_u  [list [expr {-$ry2}] [expr {-$ry1}]]
         set metal_u [expr {-[lindex $strip_metal 1]}]
     }
-    return [dict create pitch $pitch first_strip $first_strip via_u $via_u \
-        gate_u $gate_u ring_x [list $rx1 $rx2] ring_u $ring_u metal_u $metal_u \
-        sign $sign]
+    return [dict create sign $sign \
+        diff_half [expr {$drain_x - $dx1}] \
+        strap_edge [expr {$drain_x - [lindex $source_metal 2]}] \
+        channel_u [to_u $sign $gy1 $gy2] \
+        via_u [to_u $sign [lindex $strip_via 1] [lindex $strip_via 3]] \
+        gate_u [to_u $sign [lindex $gate_via 1] [lindex $gate_via 3]] \
+        metal_u $metal_u]
+}
+
+# guard ring of the middle unit
+proc measure_ring {device cell ring_layer} {
+    load $cell
+    select top cell
+    lassign [box values] cx1 cy1 cx2 cy2
+    select clear
+    lassign [bbox_of $cell $ring_layer $cx1 $cy1 $cx2 $cy2] rx1 ry1 rx2 ry2
+    dict set device ring_x [list $rx1 $rx2]
+    dict set device ring_u [to_u [dict get $device sign] $ry1 $ry2]
+    return $device
+}
+
+# Units sit at one pitch, and the outer source strips of neighbours, with
+# the diffusion painted between them, form one merged source strip. At a
+# pitch of twice the gate length plus 0.76 um the two strips coincide,
+# otherwise their contact columns need 0.18 um between them (Cnt.b). The
+# middle unit carries the guard ring. With an even number of units it sits
+# half a pitch east of the centre, and its ring is sized for the west end.
+proc make_device {type gate_layer diff_layer ring_layer length fingers strap \
+        pitch gate_side pad_vias sign} {
+    set unit [make_unit $type $length $gate_side $pad_vias 0]
+    set device [measure_unit $unit $gate_layer $diff_layer $length $sign]
+
+    set units [expr {$fingers / 2}]
+    set drains {}
+    for {set index 0} {$index < $units} {incr index} {
+        lappend drains [expr {($index - ($units - 1) / 2.0) * $pitch}]
+    }
+
+    set diff_half [dict get $device diff_half]
+    set reach [expr {max($pitch / 2.0, $diff_half)}]
+    set ring_distance [expr {($units / 2) * $pitch + $reach + $::ring_space - $diff_half}]
+    set middle [make_unit $type $length $gate_side $pad_vias $ring_distance]
+    set device [measure_ring $device $middle $ring_layer]
+    set offset [lindex $drains [expr {$units / 2}]]
+    dict set device ring_x [lmap x [dict get $device ring_x] {expr {$x + $offset}}]
+
+    dict set device unit $unit
+    dict set device middle $middle
+    dict set device strap $strap
+    dict set device pitch $pitch
+    dict set device reach $reach
+    dict set device drains $drains
+    dict set device diff_layer $diff_layer
+    return $device
+}
+
+proc place_units {device} {
+    set middle [expr {[llength [dict get $device drains]] / 2}]
+    set index 0
+    foreach x [dict get $device drains] {
+        if {$index == $middle} {
+            set cell [dict get $device middle]
+        } else {
+            set cell [dict get $device unit]
+        }
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [snap $x] [dict get $device centre]
+        incr index
+    }
 }
 
 # ------------------------------------------------------------------------------
 # Straps of one device
 # ------------------------------------------------------------------------------
 
-proc draw_straps {device fingers gate_side} {
+# Steps of a source strap, each as u1 u2 width. A step is as wide as the
+# current at its bus-side end asks, and never narrower than the contact
+# Metal1 that it joins. The last step runs on to the bar.
+proc strap_profile {device width least bus_u} {
+    lassign [dict get $device channel_u] channel_low channel_high
+    set step_length [expr {($channel_high - $channel_low) / $::strap_steps}]
+    set steps {}
+    for {set step 1} {$step <= $::strap_steps} {incr step} {
+        set u1 [expr {$channel_low + ($step - 1) * $step_length}]
+        set u2 [expr {$channel_low + $step * $step_length}]
+        if {$step == 1} {
+            set u1 [expr {$channel_low + 0.07}]
+        }
+        if {$step == $::strap_steps} {
+            set u2 [expr {$bus_u + 0.1}]
+        }
+        lappend steps $u1 $u2 [expr {max($width * $step / $::strap_steps, $least)}]
+    }
+    return $steps
+}
+
+proc draw_straps {device gate_side} {
     set pitch [dict get $device pitch]
-    set first [dict get $device first_strip]
+    set strap [dict get $device strap]
+    set reach [dict get $device reach]
+    set drains [dict get $device drains]
+    set diff_half [dict get $device diff_half]
+    set strap_edge [dict get $device strap_edge]
+    lassign [dict get $device channel_u] channel_low channel_high
     lassign [dict get $device via_u] via_low via_high
     lassign [dict get $device gate_u] gate_low gate_high
     lassign [dict get $device ring_x] ring_x1 ring_x2
     lassign [dict get $device ring_u] ring_u1 ring_u2
     set metal_end [dict get $device metal_u]
-    set last [expr {$first + $fingers * $pitch}]
+    set first [lindex $drains 0]
+    set last [lindex $drains end]
+    set start [expr {$first - $reach}]
+    set end [expr {$last + $reach}]
 
     # ring centre lines
     set west  [expr {$ring_x1 + 0.15}]
@@ -199,8 +325,7 @@ proc draw_straps {device fingers gate_side} {
     # Drain stacks. Each drain strip takes its current straight up from
     # Via1 to TopVia1 along the whole finger, so its 0.2 um Metal2 to Metal4
     # carry it only through their thickness. Narrow lines keep PAD light.
-    for {set strip 1} {$strip < $fingers} {incr strip 2} {
-        set x [expr {$first + $strip * $pitch}]
+    foreach x $drains {
         urect $device {metal2 metal3 metal4} [expr {$x - $::stack_half}] \
             [expr {$via_low + 0.05}] [expr {$x + $::stack_half}] [expr {$via_high + 0.05}]
         urect $device {metal5} [expr {$x - $::top_half}] [expr {$via_low + 0.05}] \
@@ -212,19 +337,50 @@ proc draw_straps {device fingers gate_side} {
     }
 
     # TopMetal1 plate over the drain stacks, joined to the pad
-    set plate_x1 [expr {$first + $pitch - 0.65}]
-    set plate_x2 [expr {$last - $pitch + 0.65}]
-    urect $device {metal6} $plate_x1 [expr {$pad_edge - 2.0}] $plate_x2 [expr {$via_high + 0.15}]
+    urect $device {metal6} [expr {$first - 0.65}] [expr {$pad_edge - 2.0}] \
+        [expr {$last + 0.65}] [expr {$via_high + 0.15}]
 
-    # Source strips. A draft with Metal2 to Metal4 stacks on the source
-    # strips as well extracted at about 850 fF on PAD, against 540 fF here,
-    # so each source strip carries its current along its own 0.3 um Metal1
-    # to a bar past the finger ends, with Via1 to the bus. This Metal1 misses
-    # the width rule (see Width rule).
-    for {set strip 0} {$strip <= $fingers} {incr strip 2} {
-        set x [expr {$first + $strip * $pitch}]
-        urect $device {metal1} [expr {$x - 0.15}] [expr {$metal_end - 0.5}] \
-            [expr {$x + 0.15}] [expr {$bus_u + 0.1}]
+    # Source diffusion between neighbouring units and past the end units
+    if {$reach - $diff_half > 0.001} {
+        urect $device [list [dict get $device diff_layer]] $start $channel_low \
+            [expr {$first - $diff_half}] $channel_high
+        urect $device [list [dict get $device diff_layer]] [expr {$last + $diff_half}] \
+            $channel_low $end $channel_high
+    }
+    for {set index 1} {$index < [llength $drains]} {incr index} {
+        set left [expr {[lindex $drains [expr {$index - 1}]] + $diff_half}]
+        set right [expr {[lindex $drains $index] - $diff_half}]
+        if {$right - $left > 0.001} {
+            urect $device [list [dict get $device diff_layer]] $left $channel_low \
+                $right $channel_high
+        }
+    }
+
+    # With an even number of units the ring keeps one pitch spare on the east
+    # side. The end source diffusion is carried across it, because the thick
+    # oxide of a ring standing alone is narrower than TGO.f allows.
+    if {[llength $drains] % 2 == 0} {
+        urect $device [list [dict get $device diff_layer]] [expr {$last + $diff_half}] \
+            $channel_low [expr {$end + $pitch}] $channel_high
+    }
+
+    # Source straps. A draft with Metal2 to Metal4 stacks on the source
+    # strips extracted at about 850 fF on PAD, so each source strip carries
+    # its current along its Metal1 strap to a bar past the finger ends, with
+    # Via1 to the bus. An end strap carries half the current of the others,
+    # and its steps grow inward from its outer edge.
+    set contact_span [expr {$pitch - 2 * $strap_edge}]
+    for {set index 1} {$index < [llength $drains]} {incr index} {
+        set middle [expr {([lindex $drains [expr {$index - 1}]] + [lindex $drains $index]) / 2.0}]
+        foreach {u1 u2 width} [strap_profile $device $strap $contact_span $bus_u] {
+            urect $device {metal1} [expr {$middle - $width / 2.0}] $u1 \
+                [expr {$middle + $width / 2.0}] $u2
+        }
+    }
+    foreach {u1 u2 width} [strap_profile $device [expr {$strap / 2.0}] \
+            [expr {$reach - $strap_edge}] $bus_u] {
+        urect $device {metal1} $start $u1 [expr {$start + $width}] $u2
+        urect $device {metal1} [expr {$end - $width}] $u1 $end $u2
     }
     urect $device {metal1} [expr {$west - 0.13}] $bus_u [expr {$east + 0.13}] [expr {$outer + 1.6}]
     uvias $device {via1} [expr {$west - 0.13}] $bus_u [expr {$east + 0.13}] [expr {$outer + 1.6}]
@@ -256,11 +412,11 @@ proc draw_straps {device fingers gate_side} {
     urect $device {metal2} $west_edge $bus_u $east_edge [expr {$outer + 2.0}]
     uvias $device {via2} $west_edge $bus_u $east_edge [expr {$outer + 2.0}]
 
-    # gate row carried out past the ring
+    # gate row joined across the units and carried out past the ring
     if {$gate_side eq "west"} {
-        urect $device {metal2} [expr {-$::gate_strap_x - 0.15}] $gate_low $first $gate_high
+        urect $device {metal2} [expr {-$::gate_strap_x - 0.15}] $gate_low $end $gate_high
     } else {
-        urect $device {metal2} $last $gate_low [expr {$::gate_strap_x + 0.15}] $gate_high
+        urect $device {metal2} $start $gate_low [expr {$::gate_strap_x + 0.15}] $gate_high
     }
 
     dict set device bus_u $bus_u
@@ -291,28 +447,36 @@ proc tie_gate {x gate_y bus_y} {
 # At L 0.45 um the generator runs the strip Via1 to 0.15 um from the gate
 # Metal2 row (M2.b), so the NMOS columns stop 0.1 um short on the gate side.
 # At L 0.4 um it shortens them itself.
-set mp_cell [make_device sg13_hv_pmos $mp_length $mp_fingers bottom 100]
-set mn_cell [make_device sg13_hv_nmos $mn_length $mn_fingers top -99]
-
-set mp [measure $mp_cell hvpmos hvnsd $mp_length 1]
-set mn [measure $mn_cell hvnmos hvpsd $mn_length -1]
+set mp [make_device sg13_hv_pmos hvpmos hvpdiff hvnsd $mp_length $mp_fingers \
+    $mp_strap $mp_pitch bottom 100 1]
+set mn [make_device sg13_hv_nmos hvnmos hvndiff hvpsd $mn_length $mn_fingers \
+    $mn_strap $mn_pitch top -99 -1]
 
 # each ring's pad-side edge sits pad_to_activ outside the opening
 set activ_edge [expr {$opening_half + $pad_to_activ}]
 dict set mp centre [snap [expr {$activ_edge - [lindex [dict get $mp ring_u] 0]}]]
 dict set mn centre [snap [expr {-$activ_edge + [lindex [dict get $mn ring_u] 0]}]]
 
+# cell width from the wider device
+set band_edge 0
+foreach device [list $mp $mn] {
+    foreach x [dict get $device ring_x] {
+        set band_edge [expr {max($band_edge, abs($x) - 0.15 + $side_band)}]
+    }
+}
+set gate_strap_x [snap [expr {max($cell_half_least - $strap_inset, \
+    $band_edge + $strap_to_band + 0.15)}]]
+set cell_half [snap [expr {$gate_strap_x + $strap_inset}]]
+
 # The start-up cell becomes the top cell, so that writeall has no unnamed
 # cell to refuse.
 load (UNNAMED)
 cellname rename (UNNAMED) pad_devices
-box values 0 0 0 0
-getcell $mp_cell child 0 0 parent 0 [dict get $mp centre]
-box values 0 0 0 0
-getcell $mn_cell child 0 0 parent 0 [dict get $mn centre]
+place_units $mp
+place_units $mn
 
-set mp [draw_straps $mp $mp_fingers west]
-set mn [draw_straps $mn $mn_fingers east]
+set mp [draw_straps $mp west]
+set mn [draw_straps $mn east]
 
 # ------------------------------------------------------------------------------
 # Rail buses and gate straps
