@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := pad_devices clamp_n
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
-BENCHES  := zap hotplug padcap hbm_ps hbm_nd ramp leakage padleak hd
+BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd
 
 .PHONY: all netlists layouts benches check-measure test records pad-drop hbm-sweep \
         crossings hd-check clean

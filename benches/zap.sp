@@ -1,6 +1,6 @@
 * esd_pad zap testbench
 * ------------------------------------------------------------------------------
-* zap.sp   five unpowered 2 kV zaps
+* zap.sp   five unpowered 2 kV zaps and a hot plug
 * ------------------------------------------------------------------------------
 
 .include benches/hbm_fixture.inc
@@ -17,23 +17,37 @@
 .param link_vdd  = 1T
 .param r_vdd     = 1G
 .param r_vss     = 1m
+.param plug      = 0
+.csparam supply  = {vdd}
 
 Xdie      pad_die  vdd_die  vss_die  die
 Xpin_pad  pad_b    pad_die  0        pin
 Xpin_vdd  vdd_b    vdd_die  0        pin
 Xpin_vss  vss_b    vss_die  0        pin
 Rpad      pad_b    0        1G
-Rvdd      vdd_b    0        {r_vdd}
+Rvdd      vdd_b    plug     {r_vdd}
 Rvss      vss_b    0        {r_vss}
 
 Xzap       zap  0      hbm  vzap={vzap}
 Rlink_pad  zap  pad_b  {link_pad}
 Rlink_vdd  zap  vdd_b  {link_vdd}
 
+* hot plug, 0 V to vdd in 10 ns through 1 Ohm (r_vdd) and the package
+Vplug     plug     0        pulse(0 {plug*vdd} 0 10n 10n 1 2)
+
+* ------------------------------------------------------------------------------
+* Clamp thresholds
+* ------------------------------------------------------------------------------
+
+.include benches/vth_fixture.inc
+
 .control
 set num_threads=1
 
-save v(pad_die) v(xdie.vdd_pad) v(xdie.vss_pad) v(vdd_die) v(vss_die)
+* thresholds
+.include benches/measure/clamp_vth.inc
+
+save v(pad_die) v(xdie.vdd_pad) v(xdie.vss_pad) v(vdd_die) v(vss_die) v(xdie.xrail.gate_n) v(xdie.xrail.gate_p)
 
 * PS, positive on PAD, VSS grounded
 tran 1n 300n 0 2n uic
@@ -87,6 +101,18 @@ let supply_pad_v = vecmax(pad)
 let supply_rail_v = vecmax(rail)
 set supply_pad = "$&supply_pad_v"
 set supply_rail = "$&supply_rail_v"
+
+* hot plug, both detectors fire
+alterparam vzap = 0
+alterparam link_vdd = 1T
+alterparam r_vdd = 1
+alterparam plug = 1
+reset
+tran 1n 30u 0 100n uic
+let vgate_n = v(xdie.xrail.gate_n) - v(vss_die)
+let vgate_p = v(vdd_die) - v(xdie.xrail.gate_p)
+let vrail = v(vdd_die) - v(vss_die)
+.include benches/measure/clamp_release.inc
 
 * worst mode
 .include benches/measure/zap_worst.inc

@@ -7,8 +7,8 @@ esd_pad design notes
 =====================
 
 Each note gives a failure met while building esd_pad, its cause and its fix.
-Figures come from the schematic with estimated wire loads, at the corner
-named, unless a note says otherwise.
+Notes 1 to 7 were met on the schematic with estimated wire loads, and notes 8
+to 14 on the drawn cells. Every figure names its source and its run.
 
 1. Pad capacitance flatness of an equal pair
 ============================================
@@ -28,8 +28,13 @@ and back to 377 fF. The whole pad cell, with the 100 fF of pad metal and
 route estimates, reads 493.6 fF at most and 5.3% deviation at typical
 (``signoff sim signoff/esd_pad.toml padcap --corner typical``).
 
-2. PS and ND peaks above 7 V
-=============================
+2. PS and ND peaks above 7 V, first form
+=========================================
+
+These attempts were made while each pad device was netlisted as one instance
+with ng fingers, a form that extraction never gives (note 8). They are kept as
+a record and do not describe the drawn circuit. Note 10 gives the attempts on
+the form that extraction gives.
 
 The first whole circuit gave 12.53 V in the PS zap and 11.59 V in the ND zap
 at typical, against the 7 V limit of ps_peak and nd_peak.
@@ -121,6 +126,11 @@ Fix: none needed. The on-time rows measure the gate-to-source voltage at the
 rail clamp and end at the first falling crossing, so they already report this
 limit, and it holds the 500 ns limit with margin.
 
+The fourfold clamp_p of note 10 pulls the rail down sooner. At fast_hot the
+nominal nclamp_on fell to 622 ns (hbm_ps, ``signoff sim --samples 0``,
+extracted clamp_n), against 844 ns, the worst sample of the first circuit. The 500 ns limit still
+holds at every corner and sample (README, section 2).
+
 5. Bench failures
 =================
 
@@ -145,14 +155,38 @@ The pad_drop record first read its MP_PAD vector after the second DC run,
 which had opened a new plot, and ngspice stopped with "no such variable".
 Each figure is now printed right after its own run.
 
+With both cells extracted (about 1,200 PSP instances, half of clamp_n's in
+the threshold fixture), one hbm_ps run took 2 min 55 s and one ramp run
+2 min 10 s, which with the 33 mismatch runs of each would have put the
+sign-off run far past its 30 minute aim. Three changes brought them to about
+1.5 min and 20 s, with no figure moving by more than 0.2 mV or 0.1%:
+
+* the threshold sweep takes 10 mV steps in place of 2 mV (63 s to 14 s a
+  run, thresholds within 0.2 mV),
+* hbm_ps and hbm_nd end at 3 us in place of 10 us, because the unpowered
+  rail has released both gates within about 1 us at every corner,
+* the ramp and leakage benches cap their step at 0.5 us and 1 us in place of
+  the 20 ns that ngspice takes from the print step (0.887 uA both ways at
+  typical).
+
+The zap bench stays near 12 min a run. Its five zaps each spend about 95 s
+on the HBM edge, most of it loading the PSP devices. The hot plug was moved
+into a bench of its own for a while, which took the zap bench to 4.7 min
+because its five zaps no longer carried the threshold fixture. signoff then refused the locked protect rows, since the zap deck
+no longer read {vdd}, and a locked row can't carry the reason that it asks
+for. The hot plug went back into the zap bench, where the supply it plugs is
+{vdd}.
+
 6. Records
 ==========
 
-The pad_drop and hbm_sweep records run outside CI from ``make records``. They
-use records/sweeps.toml, whose corners equal the locked ones.
+The pad_drop and hbm_sweep records run outside CI from ``make records``.
+records/sweeps.toml includes the sign-off configuration, so they simulate
+both drawn cells extracted, at the locked corners.
 
-The pad drop at 1.33 A, forced by a DC current source through each pad device
-alone, is given below (``make pad-drop``, schematic).
+The pad drop at 1.33 A is forced by a DC current source through the pad cell
+alone (``make pad-drop``, extracted pad_devices). The first form's figures
+(one instance with ng fingers, 640 um and 480 um) are kept beside them.
 
 .. list-table:: Pad device drop at 1.33 A
    :header-rows: 1
@@ -161,19 +195,29 @@ alone, is given below (``make pad-drop``, schematic).
      - typical
      - slow_cold
      - fast_hot
-   * - MP_PAD, PAD to VDD (PS)
+   * - MP_PAD 600 um, PAD to VDD (PS), extracted
+     - TBD-mp-tt
+     - TBD-mp-sc
+     - TBD-mp-fh
+   * - MN_PAD 540 um, VSS to PAD (ND), extracted
+     - TBD-mn-tt
+     - TBD-mn-sc
+     - TBD-mn-fh
+   * - MP_PAD 640 um, first form, schematic
      - 9.28 V
      - 10.46 V
      - 8.94 V
-   * - MN_PAD, VSS to PAD (ND)
+   * - MN_PAD 480 um, first form, schematic
      - 8.41 V
      - 8.71 V
      - 8.24 V
 
 The highest HBM level whose on-die peak holds 7 V is given below
-(``make hbm-sweep``, schematic, 250 V steps and then a bisection to 10 V).
+(``make hbm-sweep``, both cells extracted, 250 V steps and then a bisection
+to 10 V). The first form's levels were 687 V, 538 V and 765 V (PS) and
+882 V, 827 V and 929 V (ND).
 
-.. list-table:: Highest HBM level holding 7 V
+.. list-table:: Highest HBM level holding 7 V, extracted
    :header-rows: 1
 
    * - Mode
@@ -181,17 +225,13 @@ The highest HBM level whose on-die peak holds 7 V is given below
      - slow_cold
      - fast_hot
    * - PS
-     - 687 V
-     - 538 V
-     - 765 V
+     - TBD-ps-tt
+     - TBD-ps-sc
+     - TBD-ps-fh
    * - ND
-     - 882 V
-     - 827 V
-     - 929 V
-
-These levels contain the estimated route and strap resistances only. Once
-the cells are drawn, the resistance of the drawn metal must stay in the HBM
-path (design review finding 9), which will lower them.
+     - TBD-nd-tt
+     - TBD-nd-sc
+     - TBD-nd-fh
 
 7. Tool traps met
 =================
@@ -222,3 +262,213 @@ now write each log to a file and test the exit status of signoff itself.
 signoff applies each planted fault with ``patch`` and runs its build in bash.
 The first .ci/run installed neither, and passed only because the machine
 image already had them. Both are now installed and checked.
+
+Magic in batch mode goes on after a Tcl error and raises none for its own
+command errors (an unknown layer, a cell that can't be read), so a broken
+layout script still wrote a GDS. The layout rule removes the old GDS first
+and searches the log for both kinds of message. Magic also reloads a
+``.mag`` left by an earlier run and then places every unit twice, so
+layout/clamp_n.tcl deletes it before loading, and ``writeall force`` refuses
+the unnamed start-up cell, so layout/pad_devices.tcl renames it.
+
+``select area metal1`` in Magic skips the contact types, so the strip metal
+of a generated device is measured with ``allm1``.
+
+signoff uses every core unless it is given ``-j``, and one ``signoff sim``
+of a bench with mismatch rows runs its eleven samples at once.
+
+8. Pad devices judged as one instance
+=====================================
+
+Each pad device was netlisted as one instance with ng fingers. The kit's
+junction model turns linear above imax (2.0 mA NMOS, 2.45 mA PMOS) once per
+instance, while Magic extracts one instance per finger, so the schematic was
+judged by a form of the model that the layout never gives. At 1.33 A MP_PAD
+(640 um) dropped 9.28 V as one instance and 5.48 V as 64.
+
+Fix: both devices are netlisted one instance per 10 um finger, with the drawn
+drain area and perimeter of a one-contact strip shared by two fingers (1.9p
+and 10.38u a finger) and pre_layout=0, as extraction gives them. The first
+design, on its schematic with the estimated loads, then gave 7.89 V (PS) and
+8.99 V (ND) at typical in place of 11.80 V and 10.86 V, and 397.7 fF in place
+of 493.6 fF, because pre_layout=0 drops the kit's pre-layout overlap
+estimate (``signoff sim signoff/esd_pad.toml`` hbm_ps, hbm_nd and padcap,
+typical).
+
+9. Extracted pad capacitance above its estimate
+===============================================
+
+The schematic carried 100 fF of estimated pad metal and route (60 fF and
+40 fF). The first drawn pad cell, with the first design's 48 and 64 fingers,
+extracted 542.2 fF, 548.3 fF and 536.5 fF at typical, slow_cold and fast_hot
+(``signoff run signoff/pad_devices.toml``), with 245 fF of wiring capacitance
+on PAD.
+
+Cause: the bond pad accounts for about 40 fF of it. The rest is the metal of
+the drain strips themselves, mostly the generator's Metal1 strip and its
+contacts beside the gate poly (about 2.3 fF a drain strip), which the model
+leaves to extraction once pre_layout is 0, and the drain via stacks (about
+44 fF). A draft with a Metal2 to Metal4 stack on every source strip as well
+extracted 852 fF, because the source columns then run beside the drain
+columns at 0.83 um pitch.
+
+Fix: the sources carry no stack above Metal1, and the pad devices were sized
+against the extracted figure, not the estimate (note 10). The capacitance
+estimates left esd_pad.spice once the cell was drawn.
+
+10. PS and ND peaks on the drawn form
+=====================================
+
+ps_peak and nd_peak hold the peak pad voltages of a 2 kV zap to 7 V. With the
+pad devices one instance a finger and both cells extracted, each attempt
+below was run as a PS and an ND zap of the hbm_ps and hbm_nd fixture ended at
+120 ns (the peak falls near 16 ns), through ``signoff sim`` at the three
+corners, with padcap at the three corners and padleak at fast_hot. That short
+deck is not kept in the project. Figures are at slow_cold, the worst corner,
+and every figure is from the extracted layout.
+
+.. list-table:: Attempts on the drawn form, slow_cold
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - PS peak
+     - ND peak
+     - Pad cap, max
+     - Outcome
+   * - 0
+     - first drawn cells, MN_PAD 48 and MP_PAD 64 fingers, clamp_p 6000 um
+     - 8.37 V
+     - 9.39 V
+     - 548.3 fF
+     - starting point
+   * - 1
+     - clamp_p four times as wide (24000 um), its inverter twice as wide, CSENSE 3.1 pF to keep RC
+     - 7.97 V
+     - 8.99 V
+     - 548.3 fF
+     - taken
+   * - 2
+     - MN_PAD 56 fingers, spending the capacitance left (58 fingers gave 604.1 fF)
+     - 7.97 V
+     - 8.24 V
+     - 592.9 fF
+     - superseded by 3
+   * - 3
+     - MN_PAD 58 and MP_PAD 62 fingers, to balance the two peaks
+     - 8.12 V
+     - 8.08 V
+     - 597.5 fF
+     - taken, then replaced by 4
+   * - 3a
+     - a second clamp_n array beside the first
+     - 7.99 V
+     - 7.95 V
+     - 597.5 fF
+     - not taken, 0.13 V for twice the simulated clamp_n
+   * - 4
+     - source straps widened to the width rule (note 11), then MN_PAD 54 and MP_PAD 60 fingers to fit 600 fF
+     - 8.26 V
+     - 8.36 V
+     - 592.2 fF
+     - taken
+
+Wider clamps gave less and less. On the schematic with the estimated loads,
+clamp_p twice and four times as wide took 0.21 V and 0.41 V off both peaks,
+and eight times as wide only 0.19 V more than four times. Each MN_PAD finger takes about 0.08 V off
+ND, and each MP_PAD finger about 0.073 V off PS. To reach 7 V at slow_cold
+about 17 more fingers of each would be needed, about 160 fF more at the pad,
+so 7 V in both modes needs about 0.75 pF of extracted pad capacitance against
+the 600 fF limit. ps_peak and nd_peak therefore stay open with their worst
+figures, and are candidates for out of reach.
+
+11. Source straps and the width rule
+====================================
+
+Every strap in the HBM path must be at least 1 um wide for each 30 mA that it
+carries. The first drawn pad cell carried each source current along the
+generator's own 0.26 um Metal1 strip, 13.2 mA a strip in MP_PAD (51 mA/um)
+and 32.7 mA in MN_PAD (126 mA/um), which could fuse at 2 kV.
+
+Cause: the width had been traded for pad capacitance, since a stack on the
+source strips cost 300 fF (note 9).
+
+Fix: each device is drawn as two-finger units (source, drain, source) whose
+outer source strips merge with the neighbour's into one wide strap, while
+the drain strips stay as before. Each strap is drawn in steps along the
+finger, each step as wide as the current that it carries at its end, so the
+strap widens towards the bar where the whole strip current leaves. At the
+bar MP_PAD's merged strap is 0.48 um for 14.3 mA and MN_PAD's 1.21 um for
+36.1 mA (29.8 mA/um). The wider pitch raised the pad capacitance by about
+37 fF at the earlier finger counts, so the counts came down to 54 and 60
+(attempt 4 of note 10). Every strap and bus of the HBM path now meets the
+rule, and the comment block of layout/pad_devices.tcl gives each one.
+
+12. Pad voltage rows on the extracted layout
+============================================
+
+The pad voltage rows of note 3 were recorded on the schematic of the first
+form. They are re-recorded on the extracted layout, at 5% over each figure of
+the zap bench, rounded down, which tightens every row by about 30%. The
+crossings found the highest PS and PD pad voltages with slow transistors at
+85 C, so that case is held as well, by four rows at slow_cold with the
+temperature raised to 85 C (``signoff sim signoff/esd_pad.toml zap --corner
+slow_cold --at temp=85``).
+
+.. list-table:: Zap pad voltages, extracted
+   :header-rows: 1
+
+   * - Mode
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_cold at 85 C
+   * - PS, pad to VSS
+     - 7.81 V
+     - 8.26 V
+     - 7.55 V
+     - 8.42 V
+   * - NS, VSS to pad
+     - 5.92 V
+     - 6.15 V
+     - 5.76 V
+     - 6.29 V
+   * - PD, pad to VDD
+     - 5.66 V
+     - 6.05 V
+     - 5.47 V
+     - 6.14 V
+   * - ND, VDD to pad
+     - 8.07 V
+     - 8.36 V
+     - 7.84 V
+     - 8.57 V
+
+13. Crossings
+=============
+
+TBD-crossings
+
+14. HD convergence
+==================
+
+The hd bench runs a 4 us transient with a 0.5 ns step at reltol 1e-4. To show
+that its figures are set by the circuit and not by the solver, ``make
+hd-check`` reruns it at typical with reltol 1e-5 and a 0.25 ns step
+(records/hd_check.toml), both cells extracted.
+
+.. list-table:: HD at typical, extracted
+   :header-rows: 1
+
+   * - Run
+     - HD2
+     - HD3
+   * - sign-off settings
+     - -92.83 dBc
+     - -101.79 dBc
+   * - reltol 1e-5, 0.25 ns step
+     - -92.83 dBc
+     - -101.79 dBc
+
+Both figures move by less than 0.01 dB, far inside 1 dB, so they are reported
+as distortion figures and not as solver limits.
