@@ -80,12 +80,17 @@ CORNERS := typical slow_cold fast_hot
 
 records: pad-drop hbm-sweep
 
-pad-drop hbm-sweep: netlists
+# The three corners run at once, one ngspice thread each.
+pad-drop hbm-sweep: netlists layouts
 	@mkdir -p build/records
 	@for corner in $(CORNERS); do \
+	    ( signoff sim records/sweeps.toml $(subst -,_,$@) --corner $$corner -j 1 \
+	        --out build/records/$@.$$corner > build/records/$@.$$corner.log 2>&1; \
+	      echo $$? > build/records/$@.$$corner.status ) & \
+	done; wait
+	@for corner in $(CORNERS); do \
 	    log=build/records/$@.$$corner.log; \
-	    signoff sim records/sweeps.toml $(subst -,_,$@) --corner $$corner \
-	        --out build/records/$@.$$corner > $$log 2>&1 || { cat $$log; exit 1; }; \
+	    [ "$$(cat build/records/$@.$$corner.status)" = 0 ] || { cat $$log; exit 1; }; \
 	    grep -v '^row ' $$log; \
 	done
 
@@ -94,7 +99,7 @@ pad-drop hbm-sweep: netlists
 JOBS ?= 4
 
 crossings: netlists layouts
-	records/crossings.sh $(JOBS) $(BENCHES)
+	records/crossings.sh $(JOBS) $(BENCHES) clamp_drop
 
 # The hd bench at typical as signed off, then with reltol 1e-5 and a 0.25 ns
 # step. A figure that moves by more than 1 dB is solver-limited.

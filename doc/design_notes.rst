@@ -196,13 +196,13 @@ alone (``make pad-drop``, extracted pad_devices). The first form's figures
      - slow_cold
      - fast_hot
    * - MP_PAD 600 um, PAD to VDD (PS), extracted
-     - TBD-mp-tt
-     - TBD-mp-sc
-     - TBD-mp-fh
+     - 5.76 V
+     - 6.21 V
+     - 5.55 V
    * - MN_PAD 540 um, VSS to PAD (ND), extracted
-     - TBD-mn-tt
-     - TBD-mn-sc
-     - TBD-mn-fh
+     - 6.08 V
+     - 6.32 V
+     - 5.90 V
    * - MP_PAD 640 um, first form, schematic
      - 9.28 V
      - 10.46 V
@@ -225,13 +225,13 @@ to 10 V). The first form's levels were 687 V, 538 V and 765 V (PS) and
      - slow_cold
      - fast_hot
    * - PS
-     - TBD-ps-tt
-     - TBD-ps-sc
-     - TBD-ps-fh
+     - 1710 V
+     - 1593 V
+     - 1788 V
    * - ND
-     - TBD-nd-tt
-     - TBD-nd-sc
-     - TBD-nd-fh
+     - 1640 V
+     - 1562 V
+     - 1710 V
 
 7. Tool traps met
 =================
@@ -447,7 +447,80 @@ slow_cold --at temp=85``).
 13. Crossings
 =============
 
-TBD-crossings
+``make crossings`` runs every bench of the sign-off configuration, and
+clamp_drop of clamp_n's, once with nominal devices at each crossing of the
+specification's ranges that the locked corners leave out, with both cells
+extracted (records/crossings.toml, ``records/crossings.sh``). The corners are
+slow_hot (ss, 3.0 V, 85 C, wcs passives), fast_hot_low (ff, 3.0 V, 85 C, bcs),
+slow_cold_bcs (ss, 3.0 V, -40 C, bcs), fast_hot_wcs (ff, 3.6 V, 85 C, wcs) and
+fast_cold (ff, 3.6 V, -40 C, bcs). Rows with their own temperature (pad
+leakage at 85 C) keep it. The worst figure of each row over the five is
+given below.
+
+.. list-table:: Worst figure over the crossings, extracted
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - At
+   * - protect, rail peak
+     - at most 7 V
+     - 2.44 V
+     - slow_cold_bcs at 85 C
+   * - pad_cap
+     - at most 600 fF
+     - 599.8 fF
+     - slow_hot
+   * - pad_cap_flatness
+     - at most 10%
+     - 6.03%
+     - fast_hot_wcs
+   * - ps_peak
+     - at most 7 V
+     - 8.42 V
+     - slow_hot
+   * - nd_peak
+     - at most 7 V
+     - 8.57 V
+     - slow_hot
+   * - nclamp_on
+     - at least 500 ns
+     - 622 ns
+     - fast_hot_low
+   * - pclamp_on
+     - at least 500 ns
+     - 762 ns
+     - fast_hot_wcs
+   * - ramp_current
+     - at most 100 uA
+     - 2.28 uA
+     - fast_hot_wcs
+   * - pad_leakage, 85 C
+     - at most 20 nA
+     - 12.0 nA
+     - fast_hot_wcs, fast_cold
+   * - hd2, hd3 (stretch)
+     - at most -70 dBc
+     - -90.5 dBc, -101.1 dBc
+     - fast_cold, fast_hot_wcs
+   * - release
+     - at most 30 us
+     - 12.66 us
+     - fast_hot_wcs
+   * - clamp_n_drop
+     - at most 3 V
+     - 1.99 V
+     - slow_hot
+
+Every row holds at the crossings except ps_peak and nd_peak, which are open
+at the locked corners too. The highest PS and ND pad voltages come with slow
+transistors at 85 C, and are held by the slow_hot pad voltage rows of note 12.
+The pad capacitance is also highest there, 599.8 fF against the 600 fF limit,
+because the junctions and overlaps grow with temperature. It holds by 0.2 fF,
+so that case is kept as the row pad_cap_slow_hot (padcap at slow_cold with
+85 C). The supply leakage row is stated at typical only, and the crossings
+gave at most 0.76 uA (fast_hot_wcs).
 
 14. HD convergence
 ==================

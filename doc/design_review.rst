@@ -78,5 +78,5 @@ Each case below was found by reading the plan against the specification and the 
    * - B3
      - A drain via stack over the top 40% of each finger gives 0.15 Ohm to 0.2 Ohm per device, above the whole route estimate, and a 0.26 um Metal1 strip carries about 100 mA/um against the 30 mA/um rule.
      - medium
-     - Contacts and Via1 run along the whole drain finger into a Metal2 strap, with a via stack on every drain strip up to TopMetal1. Each drawn path is computed as cuts times resistance per cut plus squares times sheet resistance and kept as a resistor. The source strips of pad_devices still carry their current along their own Metal1 (44 mA/um in MP_PAD, 109 mA/um in MN_PAD), because a source stack raised the pad capacitance to 852 fF. That shortfall stays open and is written down in design notes section 11.
+     - Contacts and Via1 run along the whole drain finger into a Metal2 strap, with a via stack on every drain strip up to TopMetal1. The source strips, first left on the generator's 0.26 um Metal1 (51 mA/um in MP_PAD, 126 mA/um in MN_PAD), were redrawn as merged straps of two-finger units, widened in steps to 29.8 mA/um at most, and the finger counts came down to fit 600 fF (design notes, sections 10 and 11). Each drawn path is computed as cuts times resistance per cut plus squares times sheet resistance and kept as a resistor.
      - Rroute, Rstrap_vdd, Rstrap_vss, Rcell_vdd_n, Rcell_vss_n and Rstrap_n with their calculations

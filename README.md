@@ -10,7 +10,9 @@ while the PMOS one rises, so their sum stays nearly flat over the swing. The
 HBM current is taken between the rails by two RC-triggered clamps placed off
 the pad, an NMOS clamp driven by an R-over-C detector and a PMOS clamp driven
 by a C-over-R detector, each through one inverter. The target is at most
-0.6 pF of extracted pad capacitance with 2 kV HBM.
+0.6 pF of extracted pad capacitance with 2 kV HBM. The pad devices with their
+bond pad and the NMOS clamp array are drawn in Magic Tcl, and every row is
+judged with both cells extracted.
 
 ## 1. Block diagram
 
@@ -26,17 +28,18 @@ by a C-over-R detector, each through one inverter. The target is at most
         esd_pad (pad cell)    rail_clamp, off the pad
 ```
 
-The cells are listed below.
+The cells are listed below. pad_devices and clamp_n are drawn and pass DRC
+and LVS, and the other three are simulated as schematics.
 
 | Cell | Source | Ports | Content |
 |---|---|---|---|
-| pad_devices | xschem/pad_devices.sch, layout/pad_devices.tcl | PAD VDD VSS | MN_PAD 480 um (48 x 10 um, L 0.45 um), MP_PAD 640 um (64 x 10 um, L 0.4 um), drain area and perimeter of the drawn layout, bond pad |
-| clamp_n | xschem/clamp_n.sch | VDD VSS GATE | 20 units of sg13_hv_nmos 200 um, L 0.45 um (4000 um) |
-| clamp_p | xschem/clamp_p.sch | VDD VSS GATE | 30 units of sg13_hv_pmos 200 um, L 0.4 um (6000 um) |
+| pad_devices | xschem/pad_devices.sch, layout/pad_devices.tcl | PAD VDD VSS | bond pad (80 um, 66 um opening), MN_PAD 540 um (54 x 10 um, L 0.45 um), MP_PAD 600 um (60 x 10 um, L 0.4 um), one instance a finger with the drawn junctions, 13,175 um2 |
+| clamp_n | xschem/clamp_n.sch, layout/clamp_n.tcl | VDD VSS GATE | 20 units of sg13_hv_nmos 200 um, L 0.45 um (4000 um), gate strap fed from the middle, 5,847 um2 |
+| clamp_p | xschem/clamp_p.sch | VDD VSS GATE | 120 units of sg13_hv_pmos 200 um, L 0.4 um (24000 um) |
 | trigger_n | xschem/trigger_n.sch | VDD VSS GATE | rhigh 1 MOhm from VDD, cap_cmim 3.7 pF to VSS, inverter 240 um / 80 um |
-| trigger_p | xschem/trigger_p.sch | VDD VSS GATE | cap_cmim 3.7 pF from VDD, rhigh 1 MOhm to VSS, inverter 80 um / 240 um |
-| esd_pad | spice/esd_pad.spice | PAD VDD VSS | pad_devices with the resistance of its drawn paths |
-| rail_clamp | spice/rail_clamp.spice | VDD VSS | both detectors and clamps with estimated gate and bus loads |
+| trigger_p | xschem/trigger_p.sch | VDD VSS GATE | cap_cmim 3.1 pF from VDD, rhigh 1 MOhm to VSS, inverter 160 um / 480 um |
+| esd_pad | spice/esd_pad.spice | PAD VDD VSS | pad_devices with the resistance of its drawn HBM paths |
+| rail_clamp | spice/rail_clamp.spice | VDD VSS | both detectors and clamps, the drawn clamp_n metal resistance, and the estimated gate and bus routes between cells |
 
 ## 2. Results
 
@@ -44,63 +47,103 @@ The table gives the worst figure of each row of the specification over the
 three corners (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C, wcs
 passives; fast_hot: ff, 3.6 V, 85 C, bcs passives), with 10 mismatch samples
 at each corner where the row asks for them. Every figure comes from the
-schematic with estimated wire loads. The run named "CI" is
+extracted layout of pad_devices and clamp_n (capacitance extraction, with the
+drawn metal resistance kept in the SPICE levels above) together with the
+schematics of clamp_p, trigger_n and trigger_p. The run named "CI" is
 `signoff run signoff/esd_pad.toml`, started by `make test` in .ci/run on a
-clean clone. No cell is drawn yet, so no figure comes from an extracted
-layout, and the model is not built.
+clean clone. The model is not built yet.
 
 | Row | Limit | Worst figure | At | Run | Source | Status |
 |---|---|---|---|---|---|---|
-| protect_tt, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.11 V | typical | CI | schematic | met |
-| protect, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.22 V | slow_cold | CI | schematic | met |
-| pad_cap, 100 MHz, 0 V to VDD | at most 600 fF | 496.7 fF | slow_cold | CI | schematic | met on the schematic, layout pending |
-| pad_cap_flatness | at most 10% | 6.41% | fast_hot | CI | schematic | met on the schematic, layout pending |
-| ps_peak, PS pad to VSS at 2 kV | at most 7 V | 13.05 V | slow_cold | CI | schematic | open (11.80 V typical) |
-| nd_peak, ND VDD to pad at 2 kV | at most 7 V | 11.20 V | slow_cold | CI | schematic | open (10.86 V typical) |
-| nclamp_on | at least 500 ns | 844 ns | fast_hot | CI | schematic, mismatch | met |
-| pclamp_on | at least 500 ns | 854 ns | slow_cold | CI | schematic, mismatch | met |
-| ramp_current, 0.1 ms ramp | at most 100 uA | 0.75 uA | fast_hot | CI | schematic, mismatch | met |
-| supply_leakage, 3.3 V, 27 C | at most 2 uA | 0.002 uA | typical | CI | schematic | met |
-| pad_leakage, 85 C | at most 20 nA | 17.5 nA | fast_hot | CI | schematic | met |
-| hd2 (stretch) | at most -70 dBc | -92.9 dBc | fast_hot | CI | schematic | met on the schematic, layout pending |
-| hd3 (stretch) | at most -70 dBc | -101.0 dBc | fast_hot | CI | schematic | met on the schematic, layout pending |
+| protect_tt, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.19 V | typical | CI | extracted | met |
+| protect, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.32 V | slow_cold | CI | extracted | met |
+| pad_cap, 100 MHz, 0 V to VDD | at most 600 fF | 592.2 fF | slow_cold | CI | extracted | met |
+| pad_cap_flatness | at most 10% | 6.03% | fast_hot | CI | extracted | met |
+| ps_peak, PS pad to VSS at 2 kV | at most 7 V | 8.26 V | slow_cold | CI | extracted | open (7.81 V typical) |
+| nd_peak, ND VDD to pad at 2 kV | at most 7 V | 8.36 V | slow_cold | CI | extracted | open (8.07 V typical) |
+| nclamp_on | at least 500 ns | 620 ns | fast_hot | CI | extracted, mismatch | met |
+| pclamp_on | at least 500 ns | 761 ns | slow_cold | CI | extracted, mismatch | met |
+| ramp_current, 0.1 ms ramp | at most 100 uA | 1.55 uA | fast_hot | CI | extracted, mismatch | met |
+| supply_leakage, 3.3 V, 27 C | at most 2 uA | 0.0065 uA | typical | CI | extracted | met |
+| pad_leakage, 85 C | at most 20 nA | 12.0 nA | fast_hot | CI | extracted | met |
+| hd2 (stretch) | at most -70 dBc | -91.5 dBc | fast_hot | CI | extracted | met |
+| hd3 (stretch) | at most -70 dBc | -101.1 dBc | fast_hot | CI | extracted | met |
 | model_agreement | at most 10% | none | | none | | open, model not built |
 
-The project's own configuration adds the rows below, from the same run.
-The pad voltage rows exist because the rail rows alone cannot see a weakened
-pad device. Each is held to 5% above the figure recorded at its corner.
+The HBM rows use a source of 100 pF charged to 2 kV behind 1.5 kOhm and
+6.8 uH. Into a short it delivers 1.23 A at its peak, against the nominal
+1.33 A of 2 kV over 1.5 kOhm, with a 7.9 ns 10 to 90% rise, and falls to 1/e
+of its peak 167 ns after the start (test case hbm_source_short, run by
+`make check-measure`). The pad_drop record forces the full 1.33 A.
+
+The project's own configurations add the rows below, from the same run and
+from `signoff run` of signoff/pad_devices.toml and signoff/clamp_n.toml. The
+pad voltage rows exist because the rail rows alone cannot see a weakened pad
+device. Each holds its mode to at most 5% above the figure recorded at its
+corner. The slow_hot column is slow_cold with the temperature raised to
+85 C, the worst crossing for the pad voltage.
 
 | Row | Limit | Worst figure | At | Run | Source | Status |
 |---|---|---|---|---|---|---|
-| release, hot plug to both gates released and VDD within 1% | at most 30 us | 11.85 us | slow_cold | CI | schematic | met |
-| ps_pad, PS zap, pad to VSS | 12.39 V, 13.70 V, 11.97 V | 11.80 V, 13.05 V, 11.40 V | each corner | CI | schematic | met |
-| ns_pad, NS zap, VSS to pad | 8.72 V, 9.01 V, 8.55 V | 8.30 V, 8.58 V, 8.14 V | each corner | CI | schematic | met |
-| pd_pad, PD zap, pad to VDD | 9.70 V, 10.95 V, 9.32 V | 9.24 V, 10.43 V, 8.88 V | each corner | CI | schematic | met |
-| nd_pad, ND zap, VDD to pad | 11.41 V, 11.76 V, 11.19 V | 10.86 V, 11.20 V, 10.66 V | each corner | CI | schematic | met |
+| release, hot plug to both gates released and VDD within 1% | at most 30 us | 11.64 us | slow_cold | CI | extracted | met |
+| pad_cap_slow_hot, slow transistors at 85 C | at most 600 fF | 599.8 fF | slow_cold, 85 C | CI | extracted | met, 0.2 fF to spare |
+| pad_cap of the drawn pad_devices alone | at most 600 fF | 592.2 fF | slow_cold | CI | extracted | met, DRC and LVS clean |
+| clamp_n_drop, 0.67 A, gate on drain | at most 3 V | 1.82 V | slow_cold | CI | extracted | met, DRC and LVS clean |
+| ps_pad, PS zap, pad to VSS | 8.19, 8.67, 7.92, 8.84 V | 7.81, 8.26, 7.55, 8.42 V | each corner | CI | extracted | met |
+| ns_pad, NS zap, VSS to pad | 6.22, 6.45, 6.04, 6.60 V | 5.92, 6.15, 5.76, 6.29 V | each corner | CI | extracted | met |
+| pd_pad, PD zap, pad to VDD | 5.94, 6.34, 5.74, 6.45 V | 5.66, 6.05, 5.47, 6.14 V | each corner | CI | extracted | met |
+| nd_pad, ND zap, VDD to pad | 8.47, 8.77, 8.22, 8.99 V | 8.07, 8.36, 7.84, 8.57 V | each corner | CI | extracted | met |
 
-Corners in the last four rows are given in the order typical, slow_cold and
-fast_hot.
+Corners in the last four rows are given in the order typical, slow_cold,
+fast_hot and slow_hot. The clamp_n_drop figure leaves out the cell's drawn
+metal resistance (47 mOhm and 43 mOhm), which adds about 60 mV.
 
 The PS and ND peaks are set by the bulk resistance that the kit's sg13_hv
-card places in series with every drain junction, and doc/design_notes.rst
-records the sizing attempts and the highest HBM level that holds 7 V.
+card places in series with every drain junction. Within the 600 fF of pad
+capacitance the pad devices reach 8.26 V and 8.36 V at slow_cold, and
+doc/design_notes.rst (section 10) records the four attempts on the drawn
+form. The table below gives the highest HBM level whose peak still holds the
+7 V of ps_peak and nd_peak, beside the 2 kV figures (`make hbm-sweep`, both
+cells extracted).
+
+| Mode | typical | slow_cold | fast_hot | Peak at 2 kV, worst |
+|---|---|---|---|---|
+| PS, pad to VSS | 1710 V | 1593 V | 1788 V | 8.26 V at slow_cold |
+| ND, VDD to pad | 1640 V | 1562 V | 1710 V | 8.36 V at slow_cold |
+
+The crossings that the locked corners leave out (slow and fast transistors
+at both ends of the temperature and supply ranges, and each against the other
+corner of the passives) were run once with both cells extracted (`make
+crossings`, doc/design_notes.rst, section 13). Every row holds there except
+ps_peak and nd_peak, whose worst figures are 8.42 V and 8.57 V with slow
+transistors at 85 C. The pad capacitance is also highest there, 599.8 fF,
+and that case is held by the row pad_cap_slow_hot.
+
 signoff/pending lists every open row and every part not built yet.
 
 ## 3. Use
 
-`make` builds the xschem netlists into build/ and runs every bench at the
-typical corner, printing one line per figure. `make test` is the CI check: it
-builds from source, runs the tests of the bench measurements and then
-`signoff run` on each configuration in signoff/.
+`make` builds the xschem netlists and both layouts (Magic, into
+build/layout/) and runs every bench at the typical corner, printing one line
+per figure. `make test` is the CI check: it builds from source, runs the
+tests of the bench measurements and then `signoff run` on each configuration
+in signoff/ (esd_pad, pad_devices and clamp_n).
 
 ```
 make
 make test
 ```
 
-`make records` runs the longer records outside CI (pad device drop at
-1.33 A and the HBM level sweep) at the three corners. .ci/run installs the
-system packages, prints signoff/pending and calls `make test`.
+The records below run outside CI, each from its make target.
+
+| Target | Record | Kept in |
+|---|---|---|
+| `make records` | pad device drop at 1.33 A and the HBM level sweep, three corners | doc/design_notes.rst, section 6 |
+| `make crossings` | every bench once at the five corner crossings | doc/design_notes.rst, section 13 |
+| `make hd-check` | hd at typical with reltol 1e-5 and a 0.25 ns step | doc/design_notes.rst, section 14 |
+
+.ci/run installs the system packages, prints signoff/pending and calls
+`make test`.
 
 ## 4. Tools
 
@@ -109,18 +152,19 @@ PDK_ROOT (default /opt/pdk).
 
 | Tool | Use |
 |---|---|
-| signoff | sign-off of every configuration in signoff/, required |
+| signoff | sign-off of every configuration in signoff/, required; it runs the kit's KLayout DRC deck, Magic's extraction and Netgen's LVS |
 | xschem | netlists of the leaf cells |
+| magic | both layouts, from layout/*.tcl |
 | ngspice | every bench, with the kit's OSDI models |
 | python3 | tests of the bench measurements (tests/measure/run) |
-| make, sed, grep, awk | build |
+| make, sed, grep, awk, patch | build and planted faults |
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
 SIGNOFF OPEN has every failure on the pending list.
 
 ## 5. Verdict
 
-ps_peak, nd_peak and model_agreement are open, and the layouts, the model and
-the datasheet are not built yet, so the design is not signed off.
+ps_peak, nd_peak and model_agreement are open, and the model and the
+datasheet are not built yet, so the design is not signed off.
 
 Verdict of `signoff run signoff/esd_pad.toml` in CI: SIGNOFF OPEN
