@@ -128,8 +128,8 @@ limit, and it holds the 500 ns limit with margin.
 
 The fourfold clamp_p of note 10 pulls the rail down sooner. At fast_hot the
 nominal nclamp_on fell to 622 ns (hbm_ps, ``signoff sim --samples 0``,
-extracted clamp_n), against 844 ns, the worst sample of the first circuit. The 500 ns limit still
-holds at every corner and sample (README, section 2).
+extracted clamp_n), against 844 ns, the worst sample of the first circuit.
+The 500 ns limit still holds at every corner and sample (README, section 2).
 
 5. Bench failures
 =================
@@ -172,10 +172,10 @@ sign-off run far past its 30 minute aim. Three changes brought them to about
 The zap bench stays near 12 min a run. Its five zaps each spend about 95 s
 on the HBM edge, most of it loading the PSP devices. The hot plug was moved
 into a bench of its own for a while, which took the zap bench to 4.7 min
-because its five zaps no longer carried the threshold fixture. signoff then refused the locked protect rows, since the zap deck
-no longer read {vdd}, and a locked row can't carry the reason that it asks
-for. The hot plug went back into the zap bench, where the supply it plugs is
-{vdd}.
+because its five zaps no longer carried the threshold fixture. signoff then
+refused the locked protect rows, since the zap deck no longer read {vdd},
+and a locked row can't carry the reason that it asks for. The hot plug went
+back into the zap bench, where the supply that it plugs is {vdd}.
 
 6. Records
 ==========
