@@ -13,9 +13,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := pad_devices clamp_n
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
-BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd
+BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
-.PHONY: all netlists layouts benches check-measure test records pad-drop hbm-sweep \
+.PHONY: all netlists layouts benches check-measure check-fit test records pad-drop hbm-sweep \
         crossings hd-check clean
 
 # a rule that fails after writing its target must not leave it to pass later
@@ -49,8 +49,10 @@ build/layout/%.gds: layout/%.tcl
 	    -e 'unrecognized' -e 'unknown layer' -e 'usage:' build/layout/$*.log
 	test -s $@
 
-# A missed row still exits 1 here and is left to make test, but a bench that
-# errs or leaves a figure unmeasured stops the build.
+# Each bench prints its figures at typical and the verdict of each row that it
+# serves (met or missed, with the limit). A missed row still exits 1 here and
+# is left to make test, but a bench that errs or leaves a figure unmeasured
+# stops the build.
 benches: netlists layouts
 	@mkdir -p build/benches
 	@for bench in $(BENCHES); do \
@@ -59,6 +61,7 @@ benches: netlists layouts
 	    status=$$?; \
 	    awk -F': ' '/^[a-z_]+ typical[^:]*: /{ n = split($$2, item, ", "); \
 	        for (i = 1; i <= n; i++) print $$1 ": " item[i] }' $$log; \
+	    grep '^row ' $$log || true; \
 	    [ $$status -le 1 ] || exit 1; \
 	    ! grep -q -e 'ngspice: ' -e 'not measured' $$log || exit 1; \
 	done
@@ -66,7 +69,10 @@ benches: netlists layouts
 check-measure:
 	tests/measure/run
 
-test: netlists layouts check-measure
+check-fit:
+	tests/fit/run
+
+test: netlists layouts check-measure check-fit
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
