@@ -16,7 +16,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd
 
 .PHONY: all netlists layouts benches check-measure test records pad-drop hbm-sweep \
-        crossings hd-check clean
+        crossings hd-check plots plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
 .DELETE_ON_ERROR:
@@ -112,6 +112,37 @@ hd-check: netlists layouts
 	    [ $$? -le 1 ] || { cat $$log; exit 1; }; \
 	    grep -q '^hd typical: hd2_dbc=.*hd3_dbc=' $$log || { cat $$log; exit 1; }; \
 	    echo "$$config: $$(grep '^hd typical' $$log)"; \
+	done
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+
+PLOT_PACKAGES := matplotlib==3.11.2 klayout==0.30.14
+PLOT_VENV     := build/plots/venv
+
+plots: $(PLOT_VENV)/installed layouts hbm-sweep plot-models
+	$(PLOT_VENV)/bin/python plots/make_plots.py
+
+$(PLOT_VENV)/installed: Makefile
+	rm -rf $(PLOT_VENV)
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet --disable-pip-version-check $(PLOT_PACKAGES)
+	echo $(PLOT_PACKAGES) > $@
+
+# The model bench at each corner, run at once like the records. A missed row
+# exits 1 and still leaves its data, but any higher status fails the plots.
+plot-models: netlists layouts
+	@mkdir -p build/plots
+	@for corner in $(CORNERS); do \
+	    rm -f build/plots/model.$$corner.status; \
+	    ( signoff sim signoff/esd_pad.toml model --corner $$corner -j 1 \
+	        --out build/plots/model.$$corner > build/plots/model.$$corner.log 2>&1; \
+	      echo $$? > build/plots/model.$$corner.status ) & \
+	done; wait
+	@for corner in $(CORNERS); do \
+	    log=build/plots/model.$$corner.log; \
+	    [ "$$(cat build/plots/model.$$corner.status)" -le 1 ] || { cat $$log; exit 1; }; \
 	done
 
 clean:

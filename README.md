@@ -141,6 +141,12 @@ The records below run outside CI, each from its make target.
 | `make records` | pad device drop at 1.33 A and the HBM level sweep, three corners | doc/design_notes.rst, section 6 |
 | `make crossings` | every bench once at the five corner crossings | doc/design_notes.rst, section 13 |
 | `make hd-check` | hd at typical with reltol 1e-5 and a 0.25 ns step | doc/design_notes.rst, section 14 |
+| `make plots` | datasheet plots of the pad capacitance, the PS zap, the peak against HBM level and both drawn cells | doc/plots/ |
+
+`make plots` runs `make hbm-sweep` and the model bench at the three corners,
+installs matplotlib and klayout from PyPI into a venv under build/plots and
+then runs plots/make_plots.py. Each plot names its run and source in a
+footnote, and a missing or unreadable input fails the target.
 
 .ci/run installs the system packages, prints signoff/pending and calls
 `make test`.
@@ -156,7 +162,7 @@ PDK_ROOT (default /opt/pdk).
 | xschem | netlists of the leaf cells |
 | magic | both layouts, from layout/*.tcl |
 | ngspice | every bench, with the kit's OSDI models |
-| python3 | tests of the bench measurements (tests/measure/run) |
+| python3 | tests of the bench measurements (tests/measure/run), and the venv of `make plots` |
 | make, sed, grep, awk, patch | build and planted faults |
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
