@@ -15,7 +15,7 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd
 
-.PHONY: all netlists layouts benches check-measure test records pad-drop hbm-sweep \
+.PHONY: all netlists layouts benches check-measure check-model test records pad-drop hbm-sweep \
         crossings hd-check clean
 
 # a rule that fails after writing its target must not leave it to pass later
@@ -66,7 +66,10 @@ benches: netlists layouts
 check-measure:
 	tests/measure/run
 
-test: netlists layouts check-measure
+check-model:
+	tests/model/run
+
+test: netlists layouts check-measure check-model
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \

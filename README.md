@@ -126,8 +126,8 @@ signoff/pending lists every open row and every part not built yet.
 `make` builds the xschem netlists and both layouts (Magic, into
 build/layout/) and runs every bench at the typical corner, printing one line
 per figure. `make test` is the CI check: it builds from source, runs the
-tests of the bench measurements and then `signoff run` on each configuration
-in signoff/ (esd_pad, pad_devices and clamp_n).
+tests of the bench measurements and of the model, and then `signoff run` on
+each configuration in signoff/ (esd_pad, pad_devices and clamp_n).
 
 ```
 make
@@ -156,7 +156,8 @@ PDK_ROOT (default /opt/pdk).
 | xschem | netlists of the leaf cells |
 | magic | both layouts, from layout/*.tcl |
 | ngspice | every bench, with the kit's OSDI models |
-| python3 | tests of the bench measurements (tests/measure/run) |
+| python3 | tests of the bench measurements (tests/measure/run) and of the model (tests/model/run) |
+| iverilog, vvp | Icarus Verilog 13, the SystemVerilog model of the pad and its tests |
 | make, sed, grep, awk, patch | build and planted faults |
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
