@@ -15,8 +15,8 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
-.PHONY: all netlists layouts benches check-measure check-fit test records pad-drop \
-        hbm-sweep crossings hd-check plots plot-models clean
+.PHONY: all netlists layouts benches check-measure check-fit check-model test records \
+        pad-drop hbm-sweep crossings hd-check plots plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
 .DELETE_ON_ERROR:
@@ -72,7 +72,10 @@ check-measure:
 check-fit:
 	tests/fit/run
 
-test: netlists layouts check-measure check-fit
+check-model:
+	tests/model/run
+
+test: netlists layouts check-measure check-fit check-model
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
