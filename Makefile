@@ -141,6 +141,8 @@ $(PLOT_VENV)/installed: Makefile
 
 # The model bench at each corner, run at once like the records. A missed row
 # exits 1 and still leaves its data, but any higher status fails the plots.
+# The model's peak against HBM level is then swept at typical, from the
+# parameter file that the bench fitted.
 plot-models: netlists layouts
 	@mkdir -p build/plots
 	@for corner in $(CORNERS); do \
@@ -153,6 +155,11 @@ plot-models: netlists layouts
 	    log=build/plots/model.$$corner.log; \
 	    [ "$$(cat build/plots/model.$$corner.status)" -le 1 ] || { cat $$log; exit 1; }; \
 	done
+	@run=build/plots/model.typical/spec/model/typical; \
+	vvp -n $$run/model_tb.vvp +esd_pad_param=$$run/esd_pad_model.param \
+	    +zap_v=2000 +zap_ns=100 +cap_out=$$run/levels_cap.dat \
+	    +zap_out=$$run/levels_zap.dat +levels_out=$$run/model_levels.dat \
+	    > build/plots/model_levels.log 2>&1 || { cat build/plots/model_levels.log; exit 1; }
 
 clean:
 	rm -rf build

@@ -128,10 +128,25 @@ module esd_pad_model #(
         int    file, line, words, index;
         real   number, bias;
 
-        key_name = '{"vdd", "temp", "cap_c0", "cap_c1", "cap_c2", "cap_c3",
-                     "leak_i0", "leak_g", "ps_is", "ps_n", "ps_rs",
-                     "nd_is", "nd_n", "nd_rs", "ps_rail_r", "nd_rail_r",
-                     "clamp_vt", "clamp_beta", "clamp_ron"};
+        key_name[ 0] = "vdd";
+        key_name[ 1] = "temp";
+        key_name[ 2] = "cap_c0";
+        key_name[ 3] = "cap_c1";
+        key_name[ 4] = "cap_c2";
+        key_name[ 5] = "cap_c3";
+        key_name[ 6] = "leak_i0";
+        key_name[ 7] = "leak_g";
+        key_name[ 8] = "ps_is";
+        key_name[ 9] = "ps_n";
+        key_name[10] = "ps_rs";
+        key_name[11] = "nd_is";
+        key_name[12] = "nd_n";
+        key_name[13] = "nd_rs";
+        key_name[14] = "ps_rail_r";
+        key_name[15] = "nd_rail_r";
+        key_name[16] = "clamp_vt";
+        key_name[17] = "clamp_beta";
+        key_name[18] = "clamp_ron";
         for (int k = 0; k < KEYS; k++)
             key_line[k] = 0;
 
@@ -149,25 +164,26 @@ module esd_pad_model #(
             value = "";
             extra = "";
             words = $sscanf(strip_comment(text), "%s %s %s", name, value, extra);
-            if (words <= 0)
-                continue;
-            if (words != 2)
-                fail_at(line, "expected a name and a value");
+            // blank and comment lines give no words
+            if (words > 0) begin
+                if (words != 2)
+                    fail_at(line, "expected a name and a value");
 
-            index = key_index(name);
-            if (index < 0)
-                fail_at(line, $sformatf("unknown key %s", name));
-            if (key_line[index] > 0)
-                fail_at(line, $sformatf("key %s repeated, first on line %0d", name, key_line[index]));
-            if (!is_number(value))
-                fail_at(line, $sformatf("value %s of %s is not a number", value, name));
-            // a number past the real range reads as infinity
-            number = value.atoreal();
-            if (number - number != 0.0)
-                fail_at(line, $sformatf("value %s of %s is out of range", value, name));
+                index = key_index(name);
+                if (index < 0)
+                    fail_at(line, $sformatf("unknown key %s", name));
+                if (key_line[index] > 0)
+                    fail_at(line, $sformatf("key %s repeated, first on line %0d", name, key_line[index]));
+                if (!is_number(value))
+                    fail_at(line, $sformatf("value %s of %s is not a number", value, name));
+                // a number past the real range reads as infinity
+                number = value.atoreal();
+                if (number - number != 0.0)
+                    fail_at(line, $sformatf("value %s of %s is out of range", value, name));
 
-            key_value[index] = number;
-            key_line[index]  = line;
+                key_value[index] = number;
+                key_line[index]  = line;
+            end
         end
         $fclose(file);
         if (line == 0)

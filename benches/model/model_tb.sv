@@ -28,13 +28,30 @@ module model_tb;
         .v_rail   (v_rail)
     );
 
-    string param_path, cap_path, zap_path;
+    string param_path, cap_path, zap_path, levels_path;
     real   zap_level, zap_ns;
-    int    cap_file, zap_file;
+    int    cap_file, zap_file, levels_file;
 
     real vdd, bias, i_settled, charge, cap_ff, cap_max_ff, cap_min_ff;
-    real peak_v, peak_s;
+    real peak_v, peak_s, ps_peak_v, nd_peak_v;
     int  biases, samples, row_samples;
+
+    // Peak pad voltage of one zap, against the grounded pin, with the pad
+    // back on the signal path for a step first so that the edge is seen.
+    task automatic zap_peak(input real level, input logic negative, output real peak);
+        zap = 0;
+        #(STEP * 1s);
+        zap_v  = level;
+        zap_nd = negative;
+        zap    = 1;
+        peak   = 0.0;
+        repeat ($rtoi(zap_ns * 1e-9 / STEP + 0.5)) begin
+            #(STEP * 1s);
+            if ((negative ? -v_pad : v_pad) > peak)
+                peak = negative ? -v_pad : v_pad;
+        end
+        zap = 0;
+    endtask
 
     initial begin
         v_source = 0.0;
@@ -127,6 +144,23 @@ module model_tb;
         end
         zap = 0;
         $fclose(zap_file);
+
+        // ---------------------------------------------------------------------
+        // Peak against HBM level, when asked for
+        // ---------------------------------------------------------------------
+
+        if ($value$plusargs("levels_out=%s", levels_path)) begin
+            levels_file = $fopen(levels_path, "w");
+            if (levels_file == 0)
+                $fatal(1, "model_tb: cannot write %s", levels_path);
+            $fdisplay(levels_file, "level_v ps_peak_v nd_peak_v");
+            for (int level = 250; level <= 2000; level += 250) begin
+                zap_peak(level, 0, ps_peak_v);
+                zap_peak(level, 1, nd_peak_v);
+                $fdisplay(levels_file, "%0d %.4f %.4f", level, ps_peak_v, nd_peak_v);
+            end
+            $fclose(levels_file);
+        end
 
         // figures
         $display("cap_max_ff = %.3f", cap_max_ff);
