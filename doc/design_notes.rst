@@ -8,7 +8,8 @@ esd_pad design notes
 
 Each note gives a failure met while building esd_pad, its cause and its fix.
 Notes 1 to 7 were met on the schematic with estimated wire loads, and notes 8
-to 14 on the drawn cells. Every figure names its source and its run.
+to 15 on the drawn cells and the model. Every figure names its source and its
+run.
 
 1. Pad capacitance flatness of an equal pair
 ============================================
@@ -545,3 +546,47 @@ hd-check`` reruns it at typical with reltol 1e-5 and a 0.25 ns step
 
 Both figures move by less than 0.01 dB, far inside 1 dB, so they are reported
 as distortion figures and not as solver limits.
+
+15. Model and its bench
+=======================
+
+The failures below were met while building the SystemVerilog model
+(model/esd_pad_model.sv) and its bench (benches/model/).
+
+A clamp fitted off. A DC sweep of the rail clamp current leaves the RC
+detectors at rest, so the inverters hold both clamps off and the fitted curve
+would belong to a clamp that never conducts in a zap. The bench drives the die
+of the HBM fixture with a PS and an ND current ramp of 1.5 A in 20 ns, as
+steep as the HBM rise. Both gates then follow the rail as they do at the zap
+peak, and the clamp law fits within 6 mV rms at typical (``signoff sim
+signoff/esd_pad.toml model --corner typical``).
+
+A stiff die node. The pad capacitance against the few ohms of the discharge
+path has a time constant of about 2.4 ps, at the 1 ps step. The die node is
+stepped by backward Euler, with the path current solved in each step against
+the die curve and the new voltage taken from the pin current by KCL. That
+form also stays right across the step of the die curve at zero current, where
+the clamp's threshold appears.
+
+ngspice wrote one row. ``wrdata`` of the bias and capacitance vectors, which
+have no scale, wrote only their first point. The capacitance points are
+written by ``echo`` in a loop instead.
+
+Icarus reads too much. ``$sscanf`` with ``%f`` takes ``1.2abc`` as 1.2, and
+``atoreal`` takes ``nan``, so a garbled parameter file would load. Each value
+is checked against the form of a number first, and a value past the real
+range is refused.
+
+Icarus 12 cannot read the model. Debian's Icarus 12 stops on ``continue``, on
+an assignment to a whole array, and on ``$fgets`` into a string. The first two
+were rewritten. The third has no plain replacement, so the model needs Icarus
+13, which .ci/run checks.
+
+Tests that passed a broken model. With the standard package the pins barely
+move the zap waveform, and the die capacitance hardly moves the peak, so a
+doubled package inductance or die capacitance passed every zap test. A
+fixed-resistor zap with a heavy package (100 Ohm and 2 uH a pin) against the
+closed form, and a 10 pF die behind 1 GOhm against the shared charge of the
+store, were added. Each of 39 deliberate changes to a copy of the model (a
+factor of 2 in a value, a swapped sign or a dropped check) then failed at
+least one of the 25 tests of ``make check-model``.

@@ -80,3 +80,23 @@ Each case below was found by reading the plan against the specification and the 
      - medium
      - Contacts and Via1 run along the whole drain finger into a Metal2 strap, with a via stack on every drain strip up to TopMetal1. The source strips, first left on the generator's 0.26 um Metal1 (51 mA/um in MP_PAD, 126 mA/um in MN_PAD), were redrawn as merged straps of two-finger units, widened in steps to 29.8 mA/um at most, and the finger counts came down to fit 600 fF (design notes, sections 10 and 11). Each drawn path is computed as cuts times resistance per cut plus squares times sheet resistance and kept as a resistor.
      - Rroute, Rstrap_vdd, Rstrap_vss, Rcell_vdd_n, Rcell_vss_n and Rstrap_n with their calculations
+   * - M1
+     - A DC sweep of the rail clamp current leaves both detectors at rest, so their inverters hold the clamps off and the model would be fitted to a clamp that never conducts in a zap.
+     - high
+     - The model bench drives the die of the HBM fixture with a current ramp of 1.5 A in 20 ns, as steep as the HBM rise, which holds both gates at the rail as a zap does.
+     - model bench (curves.sp), fit_clamp_rms_mv and ps_error_pct at each corner
+   * - M2
+     - The die node is 0.6 pF against a path of about 4 Ohm, a time constant of about 2.4 ps, which an explicit step of 1 ps integrates unstably or not at all.
+     - high
+     - The die node is stepped by backward Euler, solving the path current in each step against the monotone die curve, and its voltage is then taken from the pin current by KCL.
+     - tests zap_resistor_ps, zap_capacitor_ps and zap_law_ps of ``make check-model``
+   * - M3
+     - The C(V) cubic is fitted over 0 V to VDD and runs away at the 8 V of a zap, where it can turn negative.
+     - medium
+     - C(V) is held at its end values outside the fitted range, and the model stops on a capacitance that is not positive across that range.
+     - tests harness_poly and load_bad_cap of ``make check-model``
+   * - M4
+     - With the standard package the pins barely move the zap waveform, so a doubled or halved package inductance or resistance passed every zap test.
+     - low
+     - The fixed-resistor zap is repeated with a heavy package (100 Ohm, 2 uH per pin) against the closed form of the series RLC discharge.
+     - test zap_package_ps of ``make check-model``
