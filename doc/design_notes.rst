@@ -568,6 +568,14 @@ the die curve and the new voltage taken from the pin current by KCL. That
 form also stays right across the step of the die curve at zero current, where
 the clamp's threshold appears.
 
+A leakage line that missed. The pad leakage was first fitted as a straight
+line. At fast_hot the off-state current of MP_PAD at 0 V and of MN_PAD at VDD
+rises steeply at the ends of the swing (-12.0 nA at 0 V, -8.4 nA at 0.3 V,
++10.3 nA at 3.6 V), and the line missed by 1.18 nA rms, so the model bench
+stopped at that corner in a CI run. Each pad device is now given its own
+off-state law, i = i0 exp(k vd) (1 - exp(-vd/vt)) in its drain voltage vd,
+which fits within 0.17 nA rms at fast_hot (``make plot-models``).
+
 ngspice wrote one row. ``wrdata`` of the bias and capacitance vectors, which
 have no scale, wrote only their first point. The capacitance points are
 written by ``echo`` in a loop instead.

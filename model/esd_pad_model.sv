@@ -34,7 +34,7 @@ module esd_pad_model #(
     // Fitted parameters
     // -------------------------------------------------------------------------
 
-    localparam int KEYS = 19;
+    localparam int KEYS = 21;
 
     string key_name  [0:KEYS-1];
     real   key_value [0:KEYS-1];
@@ -43,7 +43,7 @@ module esd_pad_model #(
 
     real vdd, temp, vt;
     real cap_c0, cap_c1, cap_c2, cap_c3;
-    real leak_i0, leak_g;
+    real leak_n_i, leak_n_k, leak_p_i, leak_p_k;
     real ps_is, ps_n, ps_rs;
     real nd_is, nd_n, nd_rs;
     real ps_rail_r, nd_rail_r;
@@ -134,19 +134,21 @@ module esd_pad_model #(
         key_name[ 3] = "cap_c1";
         key_name[ 4] = "cap_c2";
         key_name[ 5] = "cap_c3";
-        key_name[ 6] = "leak_i0";
-        key_name[ 7] = "leak_g";
-        key_name[ 8] = "ps_is";
-        key_name[ 9] = "ps_n";
-        key_name[10] = "ps_rs";
-        key_name[11] = "nd_is";
-        key_name[12] = "nd_n";
-        key_name[13] = "nd_rs";
-        key_name[14] = "ps_rail_r";
-        key_name[15] = "nd_rail_r";
-        key_name[16] = "clamp_vt";
-        key_name[17] = "clamp_beta";
-        key_name[18] = "clamp_ron";
+        key_name[ 6] = "leak_n_i";
+        key_name[ 7] = "leak_n_k";
+        key_name[ 8] = "leak_p_i";
+        key_name[ 9] = "leak_p_k";
+        key_name[10] = "ps_is";
+        key_name[11] = "ps_n";
+        key_name[12] = "ps_rs";
+        key_name[13] = "nd_is";
+        key_name[14] = "nd_n";
+        key_name[15] = "nd_rs";
+        key_name[16] = "ps_rail_r";
+        key_name[17] = "nd_rail_r";
+        key_name[18] = "clamp_vt";
+        key_name[19] = "clamp_beta";
+        key_name[20] = "clamp_ron";
         for (int k = 0; k < KEYS; k++)
             key_line[k] = 0;
 
@@ -199,8 +201,10 @@ module esd_pad_model #(
         cap_c1     = key_value[key_index("cap_c1")];
         cap_c2     = key_value[key_index("cap_c2")];
         cap_c3     = key_value[key_index("cap_c3")];
-        leak_i0    = key_value[key_index("leak_i0")];
-        leak_g     = key_value[key_index("leak_g")];
+        leak_n_i   = key_value[key_index("leak_n_i")];
+        leak_n_k   = key_value[key_index("leak_n_k")];
+        leak_p_i   = key_value[key_index("leak_p_i")];
+        leak_p_k   = key_value[key_index("leak_p_k")];
         ps_is      = key_value[key_index("ps_is")];
         ps_n       = key_value[key_index("ps_n")];
         ps_rs      = key_value[key_index("ps_rs")];
@@ -225,6 +229,10 @@ module esd_pad_model #(
         require("ps_rail_r",  0);
         require("nd_rail_r",  0);
         require("clamp_ron",  0);
+        require("leak_n_i",   0);
+        require("leak_n_k",   0);
+        require("leak_p_i",   0);
+        require("leak_p_k",   0);
 
         // A negative clamp_vt would make the die curve fall across i = 0 and
         // leave the implicit die step without a unique root.
@@ -249,6 +257,20 @@ module esd_pad_model #(
 
         held = v < 0.0 ? 0.0 : (v > vdd ? vdd : v);
         return cap_c0 + held * (cap_c1 + held * (cap_c2 + held * cap_c3));
+    endfunction
+
+    // Off-state current of each pad device, rising with its drain voltage
+    // and gone at none, i = i0 exp(k vd) (1 - exp(-vd/vt)). MN_PAD draws it
+    // from the pad into VSS, MP_PAD from VDD into the pad.
+    function real off_current(input real vd, input real i0, input real k);
+        return i0 * $exp(k * vd) * (1.0 - $exp(-vd / vt));
+    endfunction
+
+    function real pad_leak(input real v);
+        real held;
+
+        held = v < 0.0 ? 0.0 : (v > vdd ? vdd : v);
+        return off_current(held, leak_n_i, leak_n_k) - off_current(vdd - held, leak_p_i, leak_p_k);
     endfunction
 
     // v = vt + sqrt(i/beta) + ron i
@@ -276,7 +298,7 @@ module esd_pad_model #(
             v_signal = v_source;
         end else begin
             c      = pad_cap(v_signal);
-            i_leak = leak_i0 + leak_g * v_signal;
+            i_leak = pad_leak(v_signal);
 
             // pad node, C dv/dt = (v_source - v)/r_source - i_leak
             v_signal = (c / STEP * v_signal + v_source / r_source - i_leak)

@@ -17,9 +17,11 @@ DEVICE_MIN_A = 0.02
 CLAMP_MIN_A  = 0.1
 MIN_POINTS   = 10
 
-# Largest residuals accepted
-CAP_RMS_PCT   = 1.0
-LEAK_RMS_A    = 1e-9
+# Largest residuals accepted. The leakage bound is a share of the largest
+# leakage, with a floor at the noise of the DC sweep.
+CAP_RMS_PCT     = 1.0
+LEAK_RMS_SHARE  = 0.1
+LEAK_RMS_FLOOR  = 1e-12
 DEVICE_RMS_V  = 0.1
 RAIL_RMS_V    = 0.01
 CLAMP_RMS_V   = 0.05
@@ -27,6 +29,11 @@ CLAMP_RMS_V   = 0.05
 # Saturation current grid of the junction law, decades
 IS_DECADES = (-24.0, 1.0)
 IS_STEP    = 0.01
+
+# Slope grid of the off-state law, 1/V, coarse and then fine about the best
+LEAK_SLOPE_MAX    = 10.0
+LEAK_SLOPE_COARSE = 0.1
+LEAK_SLOPE_FINE   = 0.005
 
 
 class FitError(Exception):
@@ -109,6 +116,18 @@ def cap_law(coefficients, volts):
     return sum(c * volts ** power for power, c in enumerate(coefficients))
 
 
+# off-state current of a pad device, rising with its drain voltage and gone
+# at none
+def off_law(drain, current, slope, thermal):
+    return current * math.exp(slope * drain) * -math.expm1(-drain / thermal)
+
+
+# into the pad: MN_PAD to VSS less MP_PAD from VDD
+def leak_law(volts, vdd, values, thermal):
+    return (off_law(volts, values["leak_n_i"], values["leak_n_k"], thermal)
+            - off_law(vdd - volts, values["leak_p_i"], values["leak_p_k"], thermal))
+
+
 # forward junction with its spreading and strap resistance
 def junction_law(amps, saturation, ideality, resistance, thermal):
     return ideality * thermal * math.log1p(amps / saturation) + resistance * amps
@@ -136,12 +155,45 @@ def fit_cap(bias_v, cap_ff):
     return coefficients, error_pct
 
 
-def fit_leak(pad_v, pad_a):
-    offset, slope = least_squares([[1.0, v] for v in pad_v], pad_a)
-    error = rms([offset + slope * v - a for v, a in zip(pad_v, pad_a)])
-    if error > LEAK_RMS_A:
-        raise FitError(f"leakage line misses by {error:.3g} A rms, over {LEAK_RMS_A} A")
-    return offset, slope, error
+# The off-state law is linear in both currents for given slopes, so the
+# slopes are searched on a grid, coarse and then fine.
+def fit_leak(pad_v, pad_a, vdd, thermal):
+    def trial(slope_n, slope_p):
+        basis = [[off_law(v, 1.0, slope_n, thermal), -off_law(vdd - v, 1.0, slope_p, thermal)]
+                 for v in pad_v]
+        try:
+            current_n, current_p = least_squares(basis, pad_a)
+        except FitError:
+            return None
+        if current_n < 0 or current_p < 0:
+            return None
+        error = rms([current_n * b[0] + current_p * b[1] - a for b, a in zip(basis, pad_a)])
+        return error, current_n, slope_n, current_p, slope_p
+
+    def search(slopes_n, slopes_p, best):
+        for slope_n in slopes_n:
+            for slope_p in slopes_p:
+                result = trial(slope_n, slope_p)
+                if result and (best is None or result[0] < best[0]):
+                    best = result
+        return best
+
+    def grid(low, high, step):
+        count = round((high - low) / step)
+        return [low + index * step for index in range(count + 1)]
+
+    best = search(grid(0.0, LEAK_SLOPE_MAX, LEAK_SLOPE_COARSE),
+                  grid(0.0, LEAK_SLOPE_MAX, LEAK_SLOPE_COARSE), None)
+    if best is None:
+        raise FitError("no off-state law with positive currents")
+    fine = lambda centre: grid(max(0.0, centre - LEAK_SLOPE_COARSE),
+                               centre + LEAK_SLOPE_COARSE, LEAK_SLOPE_FINE)
+    best = search(fine(best[2]), fine(best[4]), best)
+    error = best[0]
+    bound = max(LEAK_RMS_SHARE * max(abs(a) for a in pad_a), LEAK_RMS_FLOOR)
+    if error > bound:
+        raise FitError(f"off-state law misses the leakage by {error:.3g} A rms, over {bound:.3g} A")
+    return best
 
 
 # The junction law is linear in n vt and R for a given saturation current, so
@@ -208,8 +260,10 @@ def write_parameters(path, corner, values):
         ("cap_c1",     "F/V",   ""),
         ("cap_c2",     "F/V^2", ""),
         ("cap_c3",     "F/V^3", ""),
-        ("leak_i0",    "A",     "pad leakage, i = i0 + g v"),
-        ("leak_g",     "S",     ""),
+        ("leak_n_i",   "A",     "MN_PAD off, i = i0 exp(k v) (1 - exp(-v/vt)), pad to VSS"),
+        ("leak_n_k",   "1/V",   ""),
+        ("leak_p_i",   "A",     "MP_PAD off, same law in VDD - v, VDD to pad"),
+        ("leak_p_k",   "1/V",   ""),
         ("ps_is",      "A",     "MP_PAD, v = n vt ln(1 + i/is) + rs i"),
         ("ps_n",       "1",     ""),
         ("ps_rs",      "Ohm",   ""),
@@ -249,11 +303,12 @@ def fit_all(args):
         values[f"cap_c{power}"] = c
 
     leak = read_table(args.leak, ["v-sweep", "pad_a"])
-    values["leak_i0"], values["leak_g"], leak_error = fit_leak(leak["v-sweep"], leak["pad_a"])
+    leak_error, values["leak_n_i"], values["leak_n_k"], values["leak_p_i"], values["leak_p_k"] = \
+        fit_leak(leak["v-sweep"], leak["pad_a"], args.vdd, thermal)
 
     curves = read_table(args.curves, ["ps_i", "ps_device_v", "ps_rail_v", "ps_clamp_v",
                                       "nd_i", "nd_device_v", "nd_rail_v", "nd_clamp_v"])
-    figures = {"fit_cap_rms_pct": cap_error, "fit_leak_rms_na": leak_error * 1e9}
+    figures = {"fit_cap_rms_pct": cap_error, "fit_leak_rms_pa": leak_error * 1e12}
     clamp_amps, clamp_volts = [], []
     for mode in ("ps", "nd"):
         amps, volts = window(curves[f"{mode}_i"], curves[f"{mode}_device_v"], DEVICE_MIN_A)
