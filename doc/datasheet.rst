@@ -1,0 +1,561 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   esd_pad analog input pad protection datasheet
+.. ----------------------------------------------------------------------------
+
+==========================================
+esd_pad analog input pad protection
+==========================================
+
+1. Function
+===========
+
+esd_pad protects one analog input of an image-sensor chip on IHP SG13G2, in
+the 3.3 V sg13_hv domain. Its pad capacitance is at most 0.6 pF after
+extraction and stays within 10% of its mean over the signal swing, so the
+external test signal that feeds the column ADC is loaded lightly and with
+little distortion. The HBM target is 2 kV.
+
+Two small complementary devices sit at the pad. MN_PAD (sg13_hv_nmos, gate,
+source and bulk at VSS) conducts a negative zap from VSS into the pad, and
+MP_PAD (sg13_hv_pmos, gate, source and bulk at VDD) conducts a positive zap
+from the pad into VDD. The NMOS drain junction capacitance falls with pad
+voltage while the PMOS one rises, so their sum is nearly flat. The zap current
+is taken between the rails by two RC-triggered clamps placed off the pad. An
+NMOS clamp is driven by an R-over-C detector and a PMOS clamp by a C-over-R
+detector, each through one inverter, and each detector holds its clamp on for
+more than 500 ns after the HBM edge. In normal operation both detectors hold
+their clamps off, and the pad sees only the reverse-biased pad junctions.
+
+.. code-block:: text
+
+        VDD ───┬──────────────┬───────────────┬───────────────┬──────────────┐
+               │              │               │               │              │
+            MP_PAD        trigger_n        clamp_n         trigger_p       clamp_p
+ PAD ───┬──────┤          rhigh + cmim     NMOS array      cmim + rhigh    PMOS array
+        │      │          inverter ──────► gate_n          inverter ─────► gate_p
+ (bond  │   MN_PAD            │               │               │              │
+  pad)  │      │              │               │               │              │
+        VSS ───┴──────────────┴───────────────┴───────────────┴──────────────┘
+        esd_pad (pad cell)    rail_clamp, off the pad
+
+The cells of the IP are listed in the table below. pad_devices and clamp_n
+are drawn in Magic Tcl and pass DRC and LVS. clamp_p, trigger_n and trigger_p
+are xschem schematics.
+
+.. list-table:: Cells
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Cell
+     - Content
+     - Size
+   * - pad_devices
+     - bond pad (80 um, 66 um opening), MN_PAD 54 x 10 um (L 0.45 um), MP_PAD 60 x 10 um (L 0.4 um)
+     - 84.0 x 156.8 um, drawn
+   * - clamp_n
+     - 20 units of 200 um sg13_hv_nmos (L 0.45 um), 4000 um in all, gate strap fed from the middle
+     - 94.0 x 62.2 um, drawn
+   * - clamp_p
+     - 120 units of 200 um sg13_hv_pmos (L 0.4 um), 24000 um in all
+     - schematic
+   * - trigger_n
+     - rhigh 1 MOhm from VDD, cap_cmim 3.7 pF to VSS, inverter 240 um / 80 um
+     - schematic
+   * - trigger_p
+     - cap_cmim 3.1 pF from VDD, rhigh 1 MOhm to VSS, inverter 160 um / 480 um
+     - schematic
+
+Both drawn cells are pictured below (``make plots``).
+
+.. image:: plots/pad_devices.png
+   :width: 45%
+
+.. image:: plots/clamp_n.png
+   :width: 50%
+
+2. Pins
+=======
+
+esd_pad is placed as two SPICE levels, the pad cell and the rail clamp, which
+share the supply rails. Their pins are given below.
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 12 22 66
+
+   * - Pin
+     - Cell
+     - Function
+   * - PAD
+     - esd_pad
+     - bond pad and analog input, routed to the protected gate
+   * - VDD
+     - esd_pad, rail_clamp
+     - 3.3 V supply, MP_PAD source and n-well, clamp drains
+   * - VSS
+     - esd_pad, rail_clamp
+     - ground, MN_PAD source and p-substrate, clamp sources
+
+The rows of section 4 assume 0.5 Ohm of rail between the pad cell and the
+rail clamp in each of VDD and VSS. A longer rail raises the PS and ND pad
+voltages by the rail resistance times the HBM current (about 0.6 V for every
+0.5 Ohm at 2 kV).
+
+3. Operating range and ratings
+==============================
+
+The IP is designed and characterised for the range below. Every row of
+section 4 holds at the three corners of that range that the table names.
+
+.. list-table:: Operating range
+   :header-rows: 1
+   :widths: 36 16 16 32
+
+   * - Quantity
+     - Least
+     - Greatest
+     - Note
+   * - Supply VDD to VSS
+     - 3.0 V
+     - 3.6 V
+     - 3.3 V typical
+   * - Temperature
+     - -40 C
+     - 85 C
+     -
+   * - Pad signal
+     - 0 V
+     - VDD
+     - a pad beyond a rail forward-biases MN_PAD or MP_PAD
+   * - HBM level
+     -
+     - 2 kV
+     - pad voltage above 7 V at 2 kV, section 5
+
+The three corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V,
+-40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Ratings
+beyond this range (DC pad current, supply above 3.6 V, CDM) are not
+characterised. A pad swinging below VSS needs the negative-swing pad, which is
+not built.
+
+4. Results
+==========
+
+The table gives the worst figure of each row of the specification over the
+three corners, with 10 mismatch samples a corner where the row asks for them.
+Figures come from the extracted layout of pad_devices and clamp_n
+(capacitance extraction, with the drawn metal resistance kept in the SPICE
+levels above) together with the schematics of clamp_p, trigger_n and
+trigger_p, or from the SystemVerilog model where the Source column says so.
+The run named CI is ``signoff run signoff/esd_pad.toml``, started by
+``make test`` in .ci/run on a clean clone.
+
+.. list-table:: Specification rows
+   :header-rows: 1
+   :widths: 26 10 10 9 14 6 25
+
+   * - Row
+     - Limit
+     - Worst figure
+     - At
+     - Source
+     - Run
+     - Status
+   * - protect_tt, rail peak over the PS, ND and VDD-to-VSS zaps
+     - at most 7 V
+     - 2.19 V
+     - typical
+     - extracted
+     - CI
+     - met
+   * - protect, the same at every corner
+     - at most 7 V
+     - 2.32 V
+     - slow_cold
+     - extracted
+     - CI
+     - met
+   * - pad_cap, 100 MHz over 0 V to VDD
+     - at most 600 fF
+     - 592.2 fF
+     - slow_cold
+     - extracted
+     - CI
+     - met
+   * - pad_cap_flatness, deviation from the mean
+     - at most 10%
+     - 6.03%
+     - fast_hot
+     - extracted
+     - CI
+     - met
+   * - ps_peak, PS pad to VSS at 2 kV
+     - at most 7 V
+     - 8.26 V
+     - slow_cold
+     - extracted
+     - CI
+     - not met (7.81 V typical, 7.55 V fast_hot)
+   * - nd_peak, ND VDD to pad at 2 kV
+     - at most 7 V
+     - 8.36 V
+     - slow_cold
+     - extracted
+     - CI
+     - not met (8.07 V typical, 7.84 V fast_hot)
+   * - nclamp_on, clamp_n gate above threshold after the edge
+     - at least 500 ns
+     - 620 ns
+     - fast_hot
+     - extracted, 10 mismatch samples
+     - CI
+     - met
+   * - pclamp_on, clamp_p gate above threshold after the edge
+     - at least 500 ns
+     - 761 ns
+     - slow_cold
+     - extracted, 10 mismatch samples
+     - CI
+     - met
+   * - ramp_current, 0.1 ms supply ramp
+     - at most 100 uA
+     - 1.55 uA
+     - fast_hot
+     - extracted, 10 mismatch samples
+     - CI
+     - met
+   * - supply_leakage, 3.3 V, 27 C
+     - at most 2 uA
+     - 0.0065 uA
+     - typical
+     - extracted
+     - CI
+     - met
+   * - pad_leakage, 0 V to VDD at 85 C
+     - at most 20 nA
+     - 12.0 nA
+     - fast_hot
+     - extracted
+     - CI
+     - met
+   * - hd2, 1 MHz, 2 Vpp from 1 kOhm (stretch)
+     - below -70 dBc
+     - -91.5 dBc
+     - fast_hot
+     - extracted
+     - CI
+     - met
+   * - hd3, the same (stretch)
+     - below -70 dBc
+     - -101.1 dBc
+     - fast_hot
+     - extracted
+     - CI
+     - met
+   * - model_agreement, PS peak of the model against the transistors
+     - at most 10%
+     - 0.22%
+     - fast_hot
+     - model against extracted
+     - CI
+     - met
+
+The project adds the rows below to its own configurations.
+
+.. list-table:: Rows of the project's configurations
+   :header-rows: 1
+   :widths: 26 10 10 9 14 6 25
+
+   * - Row
+     - Limit
+     - Worst figure
+     - At
+     - Source
+     - Run
+     - Status
+   * - model_cap, largest pad capacitance of the model through its signal path
+     - at most 600 fF
+     - 591.1 fF
+     - slow_cold
+     - model
+     - CI
+     - met
+   * - release, hot plug to both gates released and VDD within 1%
+     - at most 30 us
+     - 11.64 us
+     - slow_cold
+     - extracted
+     - CI
+     - met
+   * - pad_cap_slow_hot, slow transistors at 85 C
+     - at most 600 fF
+     - 599.8 fF
+     - slow_cold, 85 C
+     - extracted
+     - CI
+     - met, 0.2 fF to spare
+   * - ps_pad, PS zap, pad to VSS
+     - 8.19, 8.67, 7.92, 8.84 V
+     - 7.81, 8.26, 7.55, 8.42 V
+     - each corner
+     - extracted
+     - CI
+     - met
+   * - ns_pad, NS zap, VSS to pad
+     - 6.22, 6.45, 6.04, 6.60 V
+     - 5.92, 6.15, 5.76, 6.29 V
+     - each corner
+     - extracted
+     - CI
+     - met
+   * - pd_pad, PD zap, pad to VDD
+     - 5.94, 6.34, 5.74, 6.45 V
+     - 5.66, 6.05, 5.47, 6.14 V
+     - each corner
+     - extracted
+     - CI
+     - met
+   * - nd_pad, ND zap, VDD to pad
+     - 8.47, 8.77, 8.22, 8.99 V
+     - 8.07, 8.36, 7.84, 8.57 V
+     - each corner
+     - extracted
+     - CI
+     - met
+   * - pad_cap of the drawn pad_devices alone (pad_devices.toml)
+     - at most 600 fF
+     - 592.2 fF
+     - slow_cold
+     - extracted
+     - CI
+     - met, DRC and LVS clean
+   * - clamp_n_drop, 0.67 A with the gate on the drain (clamp_n.toml)
+     - at most 3 V
+     - 1.82 V
+     - slow_cold
+     - extracted
+     - CI
+     - met, DRC and LVS clean
+
+The ps_pad, ns_pad, pd_pad and nd_pad rows hold each zap mode to at most 5%
+above the figure recorded at its corner, so that a weakened pad device shows
+although the rail rows still hold. Their corners are given in the order
+typical, slow_cold, fast_hot and slow_hot (slow_cold with the temperature
+raised to 85 C, the worst crossing for the pad voltage). The clamp_n_drop
+figure leaves out the cell's drawn metal resistance, which adds about 60 mV.
+
+
+5. HBM
+======
+
+The HBM rows use a source of 100 pF charged to 2 kV behind 1.5 kOhm and
+6.8 uH, with a package of 0.2 Ohm, 2 nH and 0.5 pF at each pin, and 0.5 Ohm of
+rail in each discharge path. Into a short the source delivers 1.23 A at its
+peak, against the nominal 1.33 A of 2 kV over 1.5 kOhm, with a 7.9 ns 10 to
+90% rise, and falls to 1/e of its peak 167 ns after the start (test case
+hbm_source_short, ``make check-measure``).
+
+The PS and ND pad voltages at 2 kV are above the 7 V of the specification.
+They are set by the bulk resistance that the kit's sg13_hv card places in
+series with every drain junction, and within 600 fF of pad capacitance the
+pad devices cannot be made wide enough (doc/design_notes.rst, section 10,
+four recorded attempts). The table gives the highest HBM level whose pad
+voltage still holds 7 V at each corner, beside the 2 kV figures (``make
+hbm-sweep``, transistors, both cells extracted).
+
+.. list-table:: Highest HBM level holding 7 V, and the peak at 2 kV
+   :header-rows: 1
+   :widths: 20 14 14 14 38
+
+   * - Mode
+     - typical
+     - slow_cold
+     - fast_hot
+     - Peak at 2 kV (typical, slow_cold, fast_hot)
+   * - PS, pad to VSS
+     - 1710 V
+     - 1593 V
+     - 1788 V
+     - 7.81, 8.26, 7.55 V
+   * - ND, VDD to pad
+     - 1640 V
+     - 1562 V
+     - 1710 V
+     - 8.07, 8.36, 7.84 V
+
+The first plot below shows the PS zap at typical (pad, rail and both clamp
+gates, transistors and model), and the second the peak pad voltage against
+HBM level at the three corners (``make plots``).
+
+.. image:: plots/zap_ps.png
+
+.. image:: plots/peak_vs_level.png
+
+6. Pad capacitance
+==================
+
+The plot below gives the pad capacitance at 100 MHz against pad bias at the
+three corners (transistors, both cells extracted), with the model's curves
+(``make plots``). The capacitance falls from 0 V to about two thirds of VDD
+and rises again as the PMOS junction takes over.
+
+.. image:: plots/cap_vs_v.png
+
+7. Model
+========
+
+model/esd_pad_model.sv is a timed real-number model for the chip's
+simulations in Icarus (``iverilog -g2012``). It integrates at a fixed step
+(1 ps by default) and reads every fitted number from a parameter file at time
+zero. The model bench writes that file at each corner into its run folder
+(esd_pad_model.param, ``signoff sim signoff/esd_pad.toml model --corner
+CORNER``).
+
+The ports are given below. Voltages are in volts against VSS unless the
+table says otherwise.
+
+.. list-table:: Model ports
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Type
+     - Function
+   * - v_source
+     - input real
+     - signal source voltage, V
+   * - r_source
+     - input real
+     - source resistance, Ohm; 0 or below is an ideal source
+   * - zap
+     - input logic
+     - high puts the pad on the HBM tester, and its rising edge starts a zap with the chip unpowered
+   * - zap_nd
+     - input logic
+     - 0 for a PS zap (VSS pin grounded, positive level), 1 for an ND zap (VDD pin grounded, negative level)
+   * - zap_v
+     - input real
+     - HBM level, V, taken at the rising edge of zap
+   * - v_pad
+     - output real
+     - pad voltage, against VDD in an ND zap
+   * - v_rail
+     - output real
+     - VDD against VSS at the rail clamp, VDD of the corner on the signal path
+
+On the signal path the pad node integrates C(v) dv/dt = (v_source - v) /
+r_source - i_leak(v). On the HBM path the model integrates the tester and
+package network of section 5 against the die, whose voltage for a path
+current i is the pad device law, the rail resistance and the clamp law in
+series. The die node is solved implicitly at each step because its time
+constant (0.6 pF against a few ohms) is far below the step. The tester values
+are module parameters. The fitted parameters are listed below.
+
+.. list-table:: Fitted parameters
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Name
+     - Unit
+     - Law
+   * - vdd, temp
+     - V, C
+     - corner supply and temperature
+   * - cap_c0 to cap_c3
+     - F, F/V, F/V2, F/V3
+     - C(v) = c0 + c1 v + c2 v^2 + c3 v^3 over 0 V to VDD, held at the end values outside
+   * - leak_i0, leak_g
+     - A, S
+     - pad leakage i = i0 + g v
+   * - ps_is, ps_n, ps_rs
+     - A, 1, Ohm
+     - MP_PAD with its straps, v = n vt ln(1 + i / is) + rs i
+   * - nd_is, nd_n, nd_rs
+     - A, 1, Ohm
+     - MN_PAD with its straps, same law
+   * - ps_rail_r, nd_rail_r
+     - Ohm
+     - rail resistance in the PS and ND paths
+   * - clamp_vt, clamp_beta, clamp_ron
+     - V, A/V2, Ohm
+     - both rail clamps with their gates at the rail, v = vt + sqrt(i / beta) + ron i
+
+The model bench simulates at each corner, with both drawn cells extracted,
+the pad capacitance at 100 MHz over 0 V to VDD, the pad leakage, and a PS and
+an ND current ramp of 1.5 A in 20 ns through the die of the HBM fixture.
+The ramp is as steep as the HBM rise, so both detectors hold their clamps on
+as they do in a zap. The bench fits the laws by least squares, stops when a
+fit misses by more than its bound (1% rms for C(v), 100 mV for a pad device,
+50 mV for the clamp), and then runs the model's PS zap at 2 kV in Icarus and
+the transistor PS zap of the hbm_ps bench in ngspice, both over 100 ns. Its
+agreement at each corner is given below.
+
+.. list-table:: Model against transistors, model bench in CI
+   :header-rows: 1
+   :widths: 16 17 17 14 18 18
+
+   * - Corner
+     - PS peak, transistors
+     - PS peak, model
+     - ps_error_pct
+     - cap_max_ff, model
+     - cap_max_ff, extracted
+   * - typical
+     - 7.807 V
+     - 7.820 V
+     - 0.17%
+     - 584.8 fF
+     - 586.3 fF
+   * - slow_cold
+     - 8.260 V
+     - 8.266 V
+     - 0.08%
+     - 591.1 fF
+     - 592.2 fF
+   * - fast_hot
+     - 7.550 V
+     - 7.566 V
+     - 0.22%
+     - 578.9 fF
+     - 580.9 fF
+
+Both peaks fall at 16.5 ns to 16.6 ns. The model's capacitance is read
+through its own signal path, by the charge of a 20 mV step about each bias
+from 0 V to VDD through 100 Ohm, and the extracted figure is that of the
+padcap bench. The model's peak against HBM level at typical is within 0.1 V of
+the transistor record at every level from 250 V to 2 kV
+(doc/plots/peak_vs_level.png, ``make plots``). The planted fault
+wide_pad_devices, both pad devices drawn three times too wide, raises the
+model's cap_max_ff to 1625 fF at typical (``signoff sim signoff/esd_pad.toml
+model --corner typical`` on a copy with its patch applied) and fails
+model_cap in CI.
+
+The model leaves out the turn-on of the clamp gates, the capacitance of the
+rails, and the snapback or breakdown of any device, none of which sets the
+PS peak of this design. It is not a model of CDM or of a powered zap.
+
+8. Not met and not built
+========================
+
+ps_peak and nd_peak are not met. At 2 kV the pad reaches 8.26 V in the PS
+zap and 8.36 V in the ND zap at slow_cold (transistors, both cells
+extracted, CI), against 7 V. Four recorded attempts on the drawn form
+(doc/design_notes.rst, section 10) show that 7 V needs about 0.75 pF of
+extracted pad capacitance, above the 600 fF of pad_cap, so both rows are
+candidates for out of reach. They stay open in signoff/pending with these
+figures, and the pad holds 7 V up to the HBM levels of section 5.
+
+The items below are not built or not covered.
+
+* A CDM bench of the pad is not built, so no CDM figure is given.
+* A second pad for a negative-swing input is not built.
+* clamp_p, trigger_n and trigger_p are simulated as schematics. Only
+  pad_devices and clamp_n are drawn.
+* The clamp_n_drop row of clamp_n.toml leaves out the 60 mV of drawn metal
+  resistance that rail_clamp.spice carries.
+* pad_cap_slow_hot is met with 0.2 fF to spare.
+* Ratings beyond the operating range of section 3 are not characterised.
+* The model does not cover the clamp gate turn-on, the rail capacitance, CDM
+  or a powered zap (section 7).
+
+Every open item is listed in signoff/pending, which .ci/run prints.

@@ -12,7 +12,9 @@ the pad, an NMOS clamp driven by an R-over-C detector and a PMOS clamp driven
 by a C-over-R detector, each through one inverter. The target is at most
 0.6 pF of extracted pad capacitance with 2 kV HBM. The pad devices with their
 bond pad and the NMOS clamp array are drawn in Magic Tcl, and every row is
-judged with both cells extracted.
+judged with both cells extracted. A timed SystemVerilog model of the pad
+(model/esd_pad_model.sv) serves the chip's simulations, and doc/datasheet.rst
+is the datasheet, with its plots in doc/plots/.
 
 ## 1. Block diagram
 
@@ -51,7 +53,8 @@ extracted layout of pad_devices and clamp_n (capacitance extraction, with the
 drawn metal resistance kept in the SPICE levels above) together with the
 schematics of clamp_p, trigger_n and trigger_p. The run named "CI" is
 `signoff run signoff/esd_pad.toml`, started by `make test` in .ci/run on a
-clean clone. The model is not built yet.
+clean clone. The SystemVerilog model is judged against the transistors in
+the same run (section 4).
 
 | Row | Limit | Worst figure | At | Run | Source | Status |
 |---|---|---|---|---|---|---|
@@ -68,7 +71,7 @@ clean clone. The model is not built yet.
 | pad_leakage, 85 C | at most 20 nA | 12.0 nA | fast_hot | CI | extracted | met |
 | hd2 (stretch) | at most -70 dBc | -91.5 dBc | fast_hot | CI | extracted | met |
 | hd3 (stretch) | at most -70 dBc | -101.1 dBc | fast_hot | CI | extracted | met |
-| model_agreement | at most 10% | none | | none | | open, model not built |
+| model_agreement, model PS peak against transistors | at most 10% | 0.22% | fast_hot | CI | model against extracted | met |
 
 The HBM rows use a source of 100 pF charged to 2 kV behind 1.5 kOhm and
 6.8 uH. Into a short it delivers 1.23 A at its peak, against the nominal
@@ -85,6 +88,7 @@ corner. The slow_hot column is slow_cold with the temperature raised to
 
 | Row | Limit | Worst figure | At | Run | Source | Status |
 |---|---|---|---|---|---|---|
+| model_cap, model pad capacitance through its signal path | at most 600 fF | 591.1 fF | slow_cold | CI | model | met |
 | release, hot plug to both gates released and VDD within 1% | at most 30 us | 11.64 us | slow_cold | CI | extracted | met |
 | pad_cap_slow_hot, slow transistors at 85 C | at most 600 fF | 599.8 fF | slow_cold, 85 C | CI | extracted | met, 0.2 fF to spare |
 | pad_cap of the drawn pad_devices alone | at most 600 fF | 592.2 fF | slow_cold | CI | extracted | met, DRC and LVS clean |
@@ -123,11 +127,14 @@ signoff/pending lists every open row and every part not built yet.
 
 ## 3. Use
 
-`make` builds the xschem netlists and both layouts (Magic, into
-build/layout/) and runs every bench at the typical corner, printing one line
-per figure. `make test` is the CI check: it builds from source, runs the
-tests of the bench measurements and of the model, and then `signoff run` on
-each configuration in signoff/ (esd_pad, pad_devices and clamp_n).
+The two commands are below. `make` builds the xschem netlists and both
+layouts (Magic, into build/layout/) and runs every bench once at the typical
+corner. For each bench it prints the figures and the verdict of each row that
+the bench serves (met or missed, with its limit and corner), so a first run
+reads as a summary. `make test` is the CI check: it builds from source, runs
+the tests of the bench measurements, the model fit and the model, and then
+`signoff run` on each configuration in signoff/ (esd_pad, pad_devices and
+clamp_n).
 
 ```
 make
@@ -141,17 +148,35 @@ The records below run outside CI, each from its make target.
 | `make records` | pad device drop at 1.33 A and the HBM level sweep, three corners | doc/design_notes.rst, section 6 |
 | `make crossings` | every bench once at the five corner crossings | doc/design_notes.rst, section 13 |
 | `make hd-check` | hd at typical with reltol 1e-5 and a 0.25 ns step | doc/design_notes.rst, section 14 |
-| `make plots` | datasheet plots of the pad capacitance, the PS zap, the peak against HBM level and both drawn cells | doc/plots/ |
+| `make plots` | datasheet plots of the pad capacitance, the PS zap, the peak against HBM level and both drawn cells | doc/plots/, doc/datasheet.rst |
 
 `make plots` runs `make hbm-sweep` and the model bench at the three corners,
-installs matplotlib and klayout from PyPI into a venv under build/plots and
-then runs plots/make_plots.py. Each plot names its run and source in a
-footnote, and a missing or unreadable input fails the target.
+sweeps the model's peak against HBM level at typical, installs matplotlib and
+klayout from PyPI into a venv under build/plots and then runs
+plots/make_plots.py. Each plot names its run and source in a footnote, and a
+missing or unreadable input fails the target.
 
-.ci/run installs the system packages, prints signoff/pending and calls
-`make test`.
+.ci/run installs the system packages, checks the tools of the machine image,
+prints signoff/pending and calls `make test`.
 
-## 4. Tools
+## 4. Model
+
+model/esd_pad_model.sv is a timed real-number SystemVerilog model of the pad
+for the chip's simulations in Icarus 13 (`iverilog -g2012`). Its signal path
+returns the pad voltage for a source voltage and resistance through the
+fitted C(V) and pad leakage, and its HBM path returns the pad and rail
+voltages of a PS or ND zap at any level. It reads every fitted number at time
+zero from a parameter file, which the model bench writes at each corner
+(build/signoff/esd_pad/spec/model/CORNER/esd_pad_model.param after `make
+test`). The ports, the laws and the agreement with the transistors are in
+doc/datasheet.rst, section 7.
+
+```
+iverilog -g2012 -o sim.vvp model/esd_pad_model.sv my_testbench.sv
+vvp sim.vvp +esd_pad_param=build/signoff/esd_pad/spec/model/typical/esd_pad_model.param
+```
+
+## 5. Tools
 
 The project needs the tools below on PATH, and the IHP SG13G2 kit under
 PDK_ROOT (default /opt/pdk).
@@ -169,9 +194,11 @@ PDK_ROOT (default /opt/pdk).
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
 SIGNOFF OPEN has every failure on the pending list.
 
-## 5. Verdict
+## 6. Verdict
 
-ps_peak, nd_peak and model_agreement are open, and the model and the
-datasheet are not built yet, so the design is not signed off.
+ps_peak and nd_peak are not met (8.26 V and 8.36 V at slow_cold against
+7 V), and the CDM bench and the negative-swing pad are not built, so the
+design is not signed off. signoff/pending lists these four items and nothing
+else.
 
 Verdict of `signoff run signoff/esd_pad.toml` in CI: SIGNOFF OPEN
