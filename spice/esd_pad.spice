@@ -3,44 +3,67 @@
 * ------------------------------------------------------------------------------
 
 * Extraction of pad_devices is capacitance only, so the resistance of each
-* drawn HBM path is kept here. Each value is cuts times the kit's resistance
-* per cut plus squares times the typical sheet resistance, counted on the
-* layout of layout/pad_devices.tcl (contact 17, Via1 to Via4 9, TopVia1 2.2,
-* TopVia2 1.1 Ohm per cut; Metal1 110, Metal2 to Metal5 88, TopMetal1 18
-* mOhm per square; sq is squares). A source strap is fed evenly along its
-* finger, so the squares of each strap step are weighted by the mean square
-* of the share of the strap current in that step (a third for a strap of
-* one width).
+* drawn HBM path is kept here. Each value is cuts times the resistance per cut
+* plus squares times the sheet resistance, counted on the layout of
+* layout/pad_devices.tcl (sq is squares). A source strap is fed evenly along
+* its finger, so the squares of each strap step are weighted by the mean
+* square of the share of the strap current in that step (a third for a strap
+* of one width).
 .subckt esd_pad PAD VDD VSS
 
-* pad to drains. One PAD port serves both devices, so this is the larger of
-* the two paths, MN_PAD's (MP_PAD's is 0.096 Ohm).
-*   contacts            17 / 783                                      21.7 mOhm
-*   Via1 to Via4        4 x 9 / 648                                   55.6
-*   TopVia1             2.2 / 297                                      7.4
-*   TopMetal1 plate     0.18 sq                                        3.2
-*   TopVia2, pad side   1.1 / 84                                      13.1
-Rroute      PAD    pad_dev  0.101
+* Metal and via resistance at the corner, the kit's nominal, high-end and
+* low-end values (metal_corner 0, 1 and -1), in Ohm a cut and Ohm a square
+.param r_contact   = {metal_corner > 0.5 ? 22    : metal_corner < -0.5 ? 8     : 17}
+.param r_via       = {metal_corner > 0.5 ? 20    : metal_corner < -0.5 ? 5     : 9}
+.param r_topvia1   = {metal_corner > 0.5 ? 4     : metal_corner < -0.5 ? 1     : 2.2}
+.param r_topvia2   = {metal_corner > 0.5 ? 2.2   : metal_corner < -0.5 ? 0.5   : 1.1}
+.param r_metal1    = {metal_corner > 0.5 ? 0.135 : metal_corner < -0.5 ? 0.085 : 0.110}
+.param r_metal     = {metal_corner > 0.5 ? 0.103 : metal_corner < -0.5 ? 0.073 : 0.088}
+.param r_topmetal1 = {metal_corner > 0.5 ? 0.021 : metal_corner < -0.5 ? 0.015 : 0.018}
 
-* VDD bus to MP_PAD sources and n-tap ring. The branches join in parallel
-* (48 mOhm), and the bus adds its run to one cell edge. Ring bands are
-* Metal2 to Metal4 in parallel, the bus Metal3 and Metal4.
-*   sources             17 / 899 + 30 straps of 9.2 sq of Metal1        53 mOhm
-*   ring, bus side      17 / 143                                       119
-*   bar to bus          (sources || ring bus side) + 9/515 + 9/680      67
-*   ring, pad side      17 / 143 + 9 / 120 + bands, 3.0 + 1.4 sq       258
-*   ring, both sides    (17 / 33 + 9 / 23) / 2                         453
-*   bus to a cell edge  1.37 sq                                         60
-Rstrap_vdd  VDD    vdd_dev  0.108
+* Pad to drains, nominal 101 mOhm. One PAD port serves both devices, so this
+* is the larger of the two paths, MN_PAD's (MP_PAD's is 0.096 Ohm).
+*   contacts            783 cuts                  21.7 mOhm
+*   Via1 to Via4        4 x 648 cuts              55.6
+*   TopVia1             297 cuts                   7.4
+*   TopMetal1 plate     0.18 sq                    3.2
+*   TopVia2, pad side   84 cuts                   13.1
+Rroute      PAD      pad_dev
++ {r_contact / 783 + 4 * r_via / 648 + r_topvia1 / 297 + 0.18 * r_topmetal1 + r_topvia2 / 84}
 
-* VSS bus to MN_PAD sources and p-tap ring, as for VDD (34 mOhm in parallel)
-*   sources             17 / 1566 + 27 straps of 3.4 sq of Metal1       25 mOhm
-*   ring, bus side      17 / 183                                        93
-*   bar to bus          (sources || ring bus side) + 9/655 + 9/820      44
-*   ring, pad side      17 / 183 + 9 / 153 + bands, 3.7 + 1.4 sq       226
-*   ring, both sides    (17 / 33 + 9 / 24) / 2                         445
-*   bus to a cell edge  1.28 sq                                         56
-Rstrap_vss  VSS    vss_dev  0.091
+* VDD bus to MP_PAD sources and n-tap ring, nominal 108 mOhm. The three
+* branches join in parallel (48 mOhm) and the bus adds its run to one cell
+* edge. Ring bands are Metal2 to Metal4 in parallel, fed from both ends, and
+* the bus is Metal3 and Metal4.
+*   sources             899 contacts, 30 straps of 9.2 sq of Metal1      53 mOhm
+*   ring, bus side      143 contacts                                    119
+*   bar to bus          (sources || ring, bus side), 515 and 680 Via1    67
+*   ring, pad side      143 contacts, 120 Via1, bands 3.0 + 1.4 sq      258
+*   ring, both sides    33 contacts and 23 Via1, from both ends         453
+*   bus to a cell edge  1.37 sq                                          60
+.param vdd_sources  = {r_contact / 899 + 9.2 * r_metal1 / 30}
+.param vdd_ring_bus = {r_contact / 143}
+.param vdd_bar      = {1 / (1 / vdd_sources + 1 / vdd_ring_bus) + r_via / 515 + r_via / 680}
+.param vdd_ring_pad = {r_contact / 143 + r_via / 120 + (3.0 + 1.4) * r_metal / 3 / 2}
+.param vdd_ring_end = {(r_contact / 33 + r_via / 23) / 2}
+Rstrap_vdd  VDD      vdd_dev
++ {1 / (1 / vdd_bar + 1 / vdd_ring_pad + 1 / vdd_ring_end) + 1.37 * r_metal / 2}
+
+* VSS bus to MN_PAD sources and p-tap ring, as for VDD, nominal 91 mOhm
+* (34 mOhm in parallel)
+*   sources             1566 contacts, 27 straps of 3.4 sq of Metal1     25 mOhm
+*   ring, bus side      183 contacts                                     93
+*   bar to bus          (sources || ring, bus side), 655 and 820 Via1    44
+*   ring, pad side      183 contacts, 153 Via1, bands 3.7 + 1.4 sq      226
+*   ring, both sides    33 contacts and 24 Via1, from both ends         445
+*   bus to a cell edge  1.28 sq                                          56
+.param vss_sources  = {r_contact / 1566 + 3.4 * r_metal1 / 27}
+.param vss_ring_bus = {r_contact / 183}
+.param vss_bar      = {1 / (1 / vss_sources + 1 / vss_ring_bus) + r_via / 655 + r_via / 820}
+.param vss_ring_pad = {r_contact / 183 + r_via / 153 + (3.7 + 1.4) * r_metal / 3 / 2}
+.param vss_ring_end = {(r_contact / 33 + r_via / 24) / 2}
+Rstrap_vss  VSS      vss_dev
++ {1 / (1 / vss_bar + 1 / vss_ring_pad + 1 / vss_ring_end) + 1.28 * r_metal / 2}
 
 Xdevices    pad_dev  vdd_dev  vss_dev  pad_devices
 
