@@ -598,3 +598,87 @@ closed form, and a 10 pF die behind 1 GOhm against the shared charge of the
 store, were added. Each of 39 deliberate changes to a copy of the model (a
 factor of 2 in a value, a swapped sign or a dropped check) then failed at
 least one of the 25 tests of ``make check-model``.
+
+16. Pad capacitance budget
+==========================
+
+The pad capacitance of the drawn cell is its devices' junctions and overlaps
+plus the extracted wiring from PAD to VDD and VSS, which the 100 MHz bench
+sees in parallel. The lines below were measured on the drawing of notes 10
+and 11 (MN_PAD 54 and MP_PAD 60 fingers, TopMetal2 and TopMetal1 bond pad)
+before any change for margin. Each wiring line comes from Magic's flat
+extraction of build/layout/pad_devices.gds, in the kit's nominal style
+(ngspice()) and its high-capacitance style (ngspice(hrhc)), with one part at
+a time cut off the pad (TopVia1, then Metal5, Metal3 and Metal4, then Metal2
+and Via1 of the drain stacks erased) and the capacitance of the cut part to
+VDD and VSS summed. The parts add up to 5% more than the whole, because a
+part cut off the pad also counts the fringe that the rest of the pad metal
+shields in the whole, so each line is good to about that. The device line is
+the whole pad capacitance of ``signoff run signoff/pad_devices.toml`` less
+the extracted wiring, at the slow-hot crossing (ss, 3.0 V, 85 C), where it is
+largest.
+
+.. list-table:: Pad capacitance budget at the slow-hot crossing, before the margin work
+   :header-rows: 1
+
+   * - Contributor at PAD
+     - nominal
+     - high (hrhc)
+   * - bond pad, TopMetal2 on TopMetal1, 80 um (of which TopMetal1 under the opening)
+     - 58.1 fF (0.7 fF)
+     - 63.0 fF (0.7 fF)
+   * - TopMetal1 plates over the drains
+     - 36.4 fF
+     - 40.4 fF
+   * - drain strips, Metal1 and contacts beside the gates and source metal
+     - 104.0 fF
+     - 116.6 fF
+   * - drain stacks, Via1 and Metal2
+     - 38.3 fF
+     - 43.5 fF
+   * - drain stacks, Via2 to Via3 and Metal3 to Metal4
+     - 34.6 fF
+     - 40.6 fF
+   * - drain stacks, Via4, Metal5 and TopVia1
+     - 14.0 fF
+     - 16.1 fF
+   * - wiring, extracted whole (of which the source straps' widening over the gates)
+     - 270.4 fF (6.8 fF)
+     - 303.5 fF (7.6 fF)
+   * - MN_PAD and MP_PAD junctions and overlaps, 114 fingers
+     - 329.5 fF
+     - 329.5 fF
+   * - pad capacitance, slow-hot crossing
+     - 599.8 fF
+     - 632.9 fF
+
+The high-capacitance style puts 12% more on the wiring, not the 5% of its
+Metal1 area capacitance, because the sidewall and fringe terms that dominate
+the drain strips grow more. 600 fF at the slow-hot crossing on that
+extraction therefore needs 33 fF out of the pad. The levers, in the order
+they are taken, are metal that carries no HBM current, then the plates,
+stacks and spacing, whose resistance the zap rows must still carry, and
+device width last, which the NS and PD pad voltage rows bind.
+
+* TopMetal1 under the opening gives back only 0.7 fF. The TopMetal2 above it
+  then faces the substrate itself (3.2 against 5.6 aF/um2), and the new
+  inner edge of the TopMetal1 ring fringes to the substrate.
+* The whole TopMetal1 of the bond pad is 36 fF of area and 12 fF of outer
+  edge, against 21 fF of area for TopMetal2 alone. A TopMetal2 pad, as the
+  kit's bond pad without its metal stack, with the plates of the devices
+  run in under its edge for the TopVia2, is the largest lever.
+* A wider unit pitch moves the source straps from the drain strips, but the
+  plates grow with the cell, and a pitch 0.2 um and 0.4 um wider raised the
+  wiring by 6.6 fF and 17.7 fF (nominal). The drain strip keeps its 0.52 um
+  to the source contact metal of the kit's generator at any pitch.
+* A TopMetal2 bridge over the pad-side ring band, with the plate starting
+  at the drains, gave back 0.7 fF, since the plate over the devices and not
+  the band carries most of its capacitance.
+* Every drain stack layer carries the finger current only through its
+  thickness, and a stack over part of the finger would pass the whole
+  strip current along 0.2 um of Metal2, against the width rule of note 11.
+* Each finger of either device is about 4.8 fF (nominal). The NS and PD pad
+  voltage rows at slow_cold, with the path resistors at the kit's high-end
+  metal, keep 0.15 V and 0.13 V of their 5%, about two fingers of each.
+  Resistance taken out of the VDD and VSS paths, away from PAD, buys that
+  margin back.
