@@ -15,8 +15,8 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
-.PHONY: all netlists layouts benches check-measure check-fit check-model test records \
-        pad-drop hbm-sweep crossings hd-check plots plot-models clean
+.PHONY: all netlists layouts extractions benches check-measure check-fit check-model test \
+        records pad-drop hbm-sweep crossings hd-check cap-max plots plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
 .DELETE_ON_ERROR:
@@ -49,6 +49,50 @@ build/layout/%.gds: layout/%.tcl
 	    -e 'unrecognized' -e 'unknown layer' -e 'usage:' build/layout/$*.log
 	test -s $@
 
+# ------------------------------------------------------------------------------
+# Project extractions of the pad cell
+# ------------------------------------------------------------------------------
+
+# Magic extracts the flattened pad cell in a style of the kit's extraction
+# rules. The netlist is renamed to the cell with the schematic's ports, and
+# its devices get pre_layout=0 as in the sign-off extraction, which would
+# otherwise add the model's own overlap estimate on top of the drawn metal.
+# Magic falls back to its nominal style on a name that it does not know, so
+# the log must confirm the style.
+EXTRACTED := build/extracted/pad_devices_hc.spice build/extracted/pad_devices_nominal.spice
+
+extractions: $(EXTRACTED)
+
+build/extracted/pad_devices_hc.spice:      STYLE := ngspice(hrhc)
+build/extracted/pad_devices_nominal.spice: STYLE := ngspice()
+
+build/extracted/pad_devices_%.spice: build/layout/pad_devices.gds layout/extract.tcl
+	@mkdir -p build/extracted/$*
+	rm -f build/extracted/$*/flat.spice
+	cd build/extracted/$* && EXTRACT_GDS=../../layout/pad_devices.gds EXTRACT_CELL=pad_devices \
+	    EXTRACT_STYLE='$(STYLE)' magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/extract.tcl < /dev/null > extract.log 2>&1
+	grep -q 'Extraction style is now "$(STYLE)"' build/extracted/$*/extract.log
+	! grep -i -e '^error' -e 'invalid command' -e "can't" build/extracted/$*/extract.log
+	sed -e 's/^\.subckt flat$$/.subckt pad_devices PAD VDD VSS/' -e 's/^\.ends$$/.ends pad_devices/' \
+	    -e '/^X.* sg13_hv_[np]mos /s/$$/ pre_layout=0/' build/extracted/$*/flat.spice > $@
+	grep -q '^\.subckt pad_devices PAD VDD VSS$$' $@
+	grep -q '^C[0-9]* PAD ' $@
+
+# The largest ratio of maximum to target metal capacitance in the kit's
+# process specification (section 2.17) is 1.23, TopMetal2 to TopMetal1. The
+# nominal wiring of the pad cell is scaled by it for make cap-max.
+CAP_MAX_RATIO := 1.23
+
+build/extracted/pad_devices_cmax.spice: build/extracted/pad_devices_nominal.spice
+	awk -v ratio=$(CAP_MAX_RATIO) ' \
+	    /^C/ { value = $$4; unit = substr(value, length(value)); \
+	           if (unit != "p" && unit != "f") { print "unparsed: " $$0 > "/dev/stderr"; exit 1 } \
+	           $$4 = sprintf("%.6g%s", substr(value, 1, length(value) - 1) * ratio, unit); \
+	           NF = 4; count++ } \
+	    { print } \
+	    END { if (!count) { print "no capacitor" > "/dev/stderr"; exit 1 } }' $< > $@
+
 # Each bench prints its figures at typical and the verdict of each row that it
 # serves (met or missed, with the limit). A missed row still exits 1 here and
 # is left to make test, but a bench that errs or leaves a figure unmeasured
@@ -75,7 +119,7 @@ check-fit:
 check-model:
 	tests/model/run
 
-test: netlists layouts check-measure check-fit check-model
+test: netlists layouts extractions check-measure check-fit check-model
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
@@ -160,6 +204,23 @@ plot-models: netlists layouts
 	    +zap_v=2000 +zap_ns=100 +cap_out=$$run/levels_cap.dat \
 	    +zap_out=$$run/levels_zap.dat +levels_out=$$run/model_levels.dat \
 	    > build/plots/model_levels.log 2>&1 || { cat build/plots/model_levels.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Pad capacitance with the wiring at its specified maximum
+# ------------------------------------------------------------------------------
+
+CAP_CORNERS := typical slow_cold fast_hot slow_hot
+
+cap-max: netlists layouts build/extracted/pad_devices_cmax.spice
+	@mkdir -p build/records
+	@for corner in $(CAP_CORNERS); do \
+	    log=build/records/cap-max.$$corner.log; \
+	    signoff sim records/cap_max.toml padcap --corner $$corner -j 1 \
+	        --out build/records/cap-max.$$corner > $$log 2>&1; \
+	    [ $$? -le 1 ] || { cat $$log; exit 1; }; \
+	    grep -q "^padcap $$corner: cap_max_ff=" $$log || { cat $$log; exit 1; }; \
+	    grep "^padcap $$corner: " $$log; \
+	done
 
 clean:
 	rm -rf build
