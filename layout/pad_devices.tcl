@@ -33,7 +33,8 @@ set mn_strap         1.21
 set mn_pitch         2.3
 set strap_steps      8
 
-# bond pad, centred on the origin
+# bond pad, centred on the origin, with the TopVia2 band of each plate
+# between the opening and the pad edge
 set pad_half         40
 set opening_half     33
 set via6_inner       33.5
@@ -336,9 +337,13 @@ proc draw_straps {device gate_side} {
             [expr {$x + $::top_half}] [expr {$via_high - 0.2}]
     }
 
-    # TopMetal1 plate over the drain stacks, joined to the pad
-    urect $device {metal6} [expr {$first - 0.65}] [expr {$pad_edge - 2.0}] \
+    # TopMetal1 plate over the drain stacks. It runs under the pad's
+    # TopMetal2 to the opening, where a TopVia2 band joins the two.
+    set via6_u1 [expr {$pad_edge - ($::pad_half - $::via6_inner)}]
+    set via6_u2 [expr {$pad_edge - ($::pad_half - $::via6_outer)}]
+    urect $device {metal6} [expr {$first - 0.65}] [expr {$via6_u1 - 0.5}] \
         [expr {$last + 0.65}] [expr {$via_high + 0.15}]
+    urect $device {via6} [expr {$first - 0.15}] $via6_u1 [expr {$last + 0.15}] $via6_u2
 
     # Source diffusion between neighbouring units and past the end units
     if {$reach - $diff_half > 0.001} {
@@ -496,14 +501,13 @@ tie_gate $gate_strap_x [dict get $mn gate_y] $vss_tap
 # Bond pad
 # ------------------------------------------------------------------------------
 
-rect {metal6 metal7} -$pad_half -$pad_half $pad_half $pad_half
+# TopMetal2 alone, as the kit's bond pad without its metal stack. A
+# TopMetal1 plate under the whole pad adds about 18 fF at PAD, and taking it
+# from under the opening alone gives back less than 1 fF, because its inner
+# edge then fringes to the substrate. The plates of the devices reach in from either
+# side, and their TopVia2 bands stay outside the opening.
+rect {metal7} -$pad_half -$pad_half $pad_half $pad_half
 rect {glass} -$opening_half -$opening_half $opening_half $opening_half
-
-# TopVia2 in a band outside the opening
-foreach sign {1 -1} {
-    rect {via6} -$via6_outer [expr {$sign * $via6_inner}] $via6_outer [expr {$sign * $via6_outer}]
-    rect {via6} [expr {$sign * $via6_inner}] -$via6_outer [expr {$sign * $via6_outer}] $via6_outer
-}
 
 # ------------------------------------------------------------------------------
 # Ports

@@ -21,15 +21,17 @@
 .param r_metal     = {metal_corner > 0.5 ? 0.103 : metal_corner < -0.5 ? 0.073 : 0.088}
 .param r_topmetal1 = {metal_corner > 0.5 ? 0.021 : metal_corner < -0.5 ? 0.015 : 0.018}
 
-* Pad to drains, nominal 101 mOhm. One PAD port serves both devices, so this
-* is the larger of the two paths, MN_PAD's (MP_PAD's is 0.096 Ohm).
+* Pad to drains, nominal 100 mOhm. One PAD port serves both devices, so this
+* is the larger of the two paths, MN_PAD's (MP_PAD's is 99 mOhm, and 191
+* against 194 mOhm at the high end). The plate runs under the pad's
+* TopMetal2 to its TopVia2 band, so its squares are counted from the band.
 *   contacts            783 cuts                  21.7 mOhm
 *   Via1 to Via4        4 x 648 cuts              55.6
 *   TopVia1             297 cuts                   7.4
-*   TopMetal1 plate     0.18 sq                    3.2
-*   TopVia2, pad side   84 cuts                   13.1
+*   TopMetal1 plate     0.19 sq                    3.4
+*   TopVia2             90 cuts                   12.2
 Rroute      PAD      pad_dev
-+ {r_contact / 783 + 4 * r_via / 648 + r_topvia1 / 297 + 0.18 * r_topmetal1 + r_topvia2 / 84}
++ {r_contact / 783 + 4 * r_via / 648 + r_topvia1 / 297 + 0.19 * r_topmetal1 + r_topvia2 / 90}
 
 * VDD bus to MP_PAD sources and n-tap ring, nominal 108 mOhm. The three
 * branches join in parallel (48 mOhm) and the bus adds its run to one cell
