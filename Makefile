@@ -119,10 +119,12 @@ check-fit:
 check-model:
 	tests/model/run
 
+# Each configuration's wall and CPU time is printed after its verdict.
 test: netlists layouts extractions check-measure check-fit check-model
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || exit 1; \
+	    /usr/bin/time -f "time of $$config: %e s wall, %U s user, %S s system" \
+	        signoff run $$config || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------
