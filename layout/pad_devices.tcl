@@ -57,6 +57,26 @@ set top_half         0.31
 set side_band        8.0
 set bus_width        22.5
 
+# Collector rings, the second guard ring of each device: an n-well ring tied
+# to VDD around MN_PAD and a p-tap ring tied to VSS around MP_PAD, each with
+# two contact rows. The gap from the inner ring's Activ is the n-well rule
+# on either side of the well edge (NW.f and NW.e1 for MP_PAD, NW.f1 and
+# NW.e for MN_PAD, 0.86 um) with a little margin. Both rings are strapped
+# into the rail buses of the far side by Metal2 to Metal4 trunks outside the
+# gate straps. The trunks keep pad_halo from the bond pad, the reach of the
+# kit's extraction for fringe coupling (sidehalo), because a VDD trunk 2 um
+# from the pad added 3 fF of pad capacitance on each side. New metal keeps
+# wide_space from other metal, the spacing of lines wider than 10 um
+# (M1.f, Mn.f).
+set collector_width  0.64
+set collector_gap    0.9
+set well_overlap     0.24
+set collector_strap  3.0
+set wide_space       0.6
+set trunk_width      2.0
+set trunk_gap        0.6
+set pad_halo         8.0
+
 # The cell is at least 84 um wide, and grows so that each gate strap keeps
 # 1 um from the side bands. The gate straps sit 0.7 um inside the cell edge.
 set cell_half_least  42
@@ -119,6 +139,12 @@ proc uvias {device layers x1 u1 x2 u2} {
     set inset 0.06
     urect $device $layers [expr {min($x1, $x2) + $inset}] [expr {min($u1, $u2) + $inset}] \
         [expr {max($x1, $x2) - $inset}] [expr {max($u1, $u2) - $inset}]
+}
+
+proc vias {layers x1 y1 x2 y2} {
+    set inset 0.06
+    rect $layers [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+        [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
 }
 
 proc bbox_of {cell layer x1 y1 x2 y2} {
@@ -441,6 +467,74 @@ proc tie_gate {x gate_y bus_y} {
 }
 
 # ------------------------------------------------------------------------------
+# Collector ring of one device
+# ------------------------------------------------------------------------------
+
+# The pad side and both sides keep collector_gap from the inner ring. On the
+# bus side the ring clears the source bar and the Metal2 under the bus, so
+# that its own Metal2 strap can run under the bus, and the strap clears the
+# end of the gate strap there. Metal1 skirts run from the ring to the
+# pad-side band and out to the trunk, under the inner ring's bands.
+proc draw_collector {device diffusion contact well reach} {
+    lassign [dict get $device ring_x] ring_x1 ring_x2
+    lassign [dict get $device ring_u] ring_u1 ring_u2
+    set width    $::collector_width
+    set gap      $::collector_gap
+    set strap    $::collector_strap
+    set band_u   [expr {$::pad_half - abs([dict get $device centre]) + 0.5}]
+
+    set x1       [expr {$ring_x1 - $gap - $width}]
+    set x2       [expr {$ring_x2 + $gap + $width}]
+    set u1       [expr {$ring_u1 - $gap - $width}]
+    set strap_u  [expr {$ring_u2 - 0.15 + 2.0 + $::wide_space}]
+    set u2       [expr {$strap_u + $width}]
+
+    if {$strap_u < [dict get $device bus_u] + 1.4 + $::wide_space} {
+        error "collector strap at u $strap_u runs into the gate strap"
+    }
+
+    # diffusion and well
+    set segments [list $x1 $u1 $x2 [expr {$u1 + $width}] \
+        $x1 $strap_u $x2 $u2 \
+        $x1 $u1 [expr {$x1 + $width}] $u2 \
+        [expr {$x2 - $width}] $u1 $x2 $u2]
+    foreach {sx1 su1 sx2 su2} $segments {
+        urect $device [list $diffusion] $sx1 $su1 $sx2 $su2
+        if {$well ne ""} {
+            urect $device [list $well] [expr {$sx1 - $::well_overlap}] \
+                [expr {$su1 - $::well_overlap}] [expr {$sx2 + $::well_overlap}] \
+                [expr {$su2 + $::well_overlap}]
+        }
+    }
+
+    # two contact rows, the side rows stopped short of the corners
+    set edge 0.07
+    foreach u_low [list $u1 $strap_u] {
+        urect $device [list $contact] [expr {$x1 + $edge}] [expr {$u_low + $edge}] \
+            [expr {$x2 - $edge}] [expr {$u_low + $width - $edge}]
+    }
+    foreach x_low [list $x1 [expr {$x2 - $width}]] {
+        urect $device [list $contact] [expr {$x_low + $edge}] [expr {$u1 + $width + 0.25}] \
+            [expr {$x_low + $width - $edge}] [expr {$strap_u - 0.25}]
+    }
+
+    # Metal1 skirts
+    set top [expr {$strap_u + $strap}]
+    urect $device {metal1} $x1 $band_u $x2 [expr {$u1 + $width}]
+    urect $device {metal1} $x1 $strap_u $x2 $top
+    urect $device {metal1} -$reach $u1 [expr {$x1 + $width}] $top
+    urect $device {metal1} [expr {$x2 - $width}] $u1 $reach $top
+
+    # Metal2 strap under the bus, out to the trunks
+    urect $device {metal2} -$reach $strap_u $reach $top
+    uvias $device {via1} $x1 $strap_u $x2 $top
+
+    dict set device collector_u [list $u1 $top]
+    dict set device strap_u $strap_u
+    return $device
+}
+
+# ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
 
@@ -452,8 +546,8 @@ set mp [make_device sg13_hv_pmos hvpmos hvpdiff hvnsd $mp_length $mp_fingers \
 set mn [make_device sg13_hv_nmos hvnmos hvndiff hvpsd $mn_length $mn_fingers \
     $mn_strap $mn_pitch top -99 -1]
 
-# each ring's pad-side edge sits pad_to_activ outside the opening
-set activ_edge [expr {$opening_half + $pad_to_activ}]
+# each collector ring's pad-side edge sits pad_to_activ outside the opening
+set activ_edge [expr {$opening_half + $pad_to_activ + $collector_width + $collector_gap}]
 dict set mp centre [snap [expr {$activ_edge - [lindex [dict get $mp ring_u] 0]}]]
 dict set mn centre [snap [expr {-$activ_edge + [lindex [dict get $mn ring_u] 0]}]]
 
@@ -466,7 +560,9 @@ foreach device [list $mp $mn] {
 }
 set gate_strap_x [snap [expr {max($cell_half_least - $strap_inset, \
     $band_edge + $strap_to_band + 0.15)}]]
-set cell_half [snap [expr {$gate_strap_x + $strap_inset}]]
+set trunk_a [snap [expr {max($gate_strap_x + 0.15 + $trunk_gap, $pad_half + $pad_halo)}]]
+set trunk_b [snap [expr {$trunk_a + $trunk_width + $trunk_gap}]]
+set cell_half [snap [expr {$trunk_b + $trunk_width + $strap_inset}]]
 
 # The start-up cell becomes the top cell, so that writeall has no unnamed
 # cell to refuse.
@@ -491,6 +587,39 @@ set vss_tap [to_y $mn [expr {[dict get $mn bus_u] + 1.0}]]
 # MP_PAD gate to VDD, MN_PAD gate to VSS
 tie_gate -$gate_strap_x [dict get $mp gate_y] $vdd_tap
 tie_gate $gate_strap_x [dict get $mn gate_y] $vss_tap
+
+# ------------------------------------------------------------------------------
+# Collector rings and trunks
+# ------------------------------------------------------------------------------
+
+set mp [draw_collector $mp psd psc "" [expr {$trunk_b + $trunk_width}]]
+set mn [draw_collector $mn nsd nsc nwell [expr {$trunk_a + $trunk_width}]]
+
+set vdd_edge [to_y $mp [dict get $mp bus_u]]
+set vss_edge [to_y $mn [dict get $mn bus_u]]
+lassign [lmap u [dict get $mp collector_u] {to_y $mp $u}] mp_ring_y mp_top_y
+lassign [lmap u [dict get $mn collector_u] {to_y $mn $u}] mn_ring_y mn_top_y
+set mp_strap_y [to_y $mp [dict get $mp strap_u]]
+
+# Trunk A carries VDD down to the MN_PAD collector, and its Metal2 stops
+# short of the MP_PAD collector strap, which passes under it to trunk B.
+# Trunk B carries VSS up to the MP_PAD collector.
+foreach side {-1 1} {
+    set a1 [expr {$side * $trunk_a}]
+    set a2 [expr {$side * ($trunk_a + $trunk_width)}]
+    set b1 [expr {$side * $trunk_b}]
+    set b2 [expr {$side * ($trunk_b + $trunk_width)}]
+
+    rect {metal3 metal4} $a1 [expr {$vss_edge + $wide_space}] $a2 [expr {$vdd_edge + 1.0}]
+    rect {metal2} $a1 $mn_top_y $a2 [expr {$mp_strap_y - $wide_space}]
+    vias {via2 via3} $a1 [expr {$vss_edge + $wide_space}] $a2 [expr {$vdd_edge - 0.3}]
+    vias {via1} $a1 $mn_top_y $a2 $mn_ring_y
+
+    rect {metal3 metal4} $b1 [expr {$vss_edge - 1.0}] $b2 [expr {$vdd_edge - $wide_space}]
+    rect {metal2} $b1 [expr {$vss_edge - 1.0}] $b2 $mp_top_y
+    vias {via2 via3} $b1 [expr {$vss_edge + 0.3}] $b2 [expr {$vdd_edge - $wide_space}]
+    vias {via1} $b1 $mp_ring_y $b2 $mp_top_y
+}
 
 # ------------------------------------------------------------------------------
 # Bond pad
