@@ -598,3 +598,27 @@ closed form, and a 10 pF die behind 1 GOhm against the shared charge of the
 store, were added. Each of 39 deliberate changes to a copy of the model (a
 factor of 2 in a value, a swapped sign or a dropped check) then failed at
 least one of the 25 tests of ``make check-model``.
+
+16. Collector rings
+===================
+
+Each pad device has a second guard ring, which collects the minority
+carriers of a latch-up injection (the kit's layout rules, section 7.2.1). The
+ring around MN_PAD is an n-tap in an n-well at VDD, and the ring around
+MP_PAD a p-tap at VSS. Both rails sit on the far side of the bond pad, so
+the rings are strapped by Metal2 to Metal4 trunks that run down both sides
+of the cell.
+
+Trunks beside the pad. With the trunks 2 um from the bond pad edge, the pad
+capacitance rose by 9.6 fF, 6 fF of it from the two VDD trunks, and pad_cap
+reached 601.8 fF at slow_cold. The kit's extraction counts fringe coupling
+out to 8 um from an edge (sidehalo), and a Metal2 to Metal4 line 2 um from
+the pad picks up about 0.02 fF per um of run. The trunks now keep 8 um from
+the pad, which costs 11.3 um of cell width on each side.
+
+Via arrays that touch. A Via3 array of a trunk that overlapped the Via3 of a
+rail bus, and Via2 and Via3 drawn over different lengths of one trunk, gave
+1,896 V3.a errors. Magic places the cuts of each contact area on its own,
+so cuts of two areas that touch overlap. Every via array of a trunk is now
+one rectangle for both via layers, and it stops 0.3 um short of the bus
+vias.
