@@ -16,7 +16,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
 .PHONY: all netlists layouts benches check-measure check-fit check-model test records \
-        pad-drop hbm-sweep crossings hd-check plots plot-models clean
+        pad-drop hbm-sweep supply-ramp crossings hd-check plots plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
 .DELETE_ON_ERROR:
@@ -102,6 +102,45 @@ pad-drop hbm-sweep: netlists layouts
 	    [ "$$(cat build/records/$@.$$corner.status)" = 0 ] || { cat $$log; exit 1; }; \
 	    grep -v '^row ' $$log; \
 	done
+
+# Supply current against ramp time and a hot plug, the three corners at once.
+# A corner that errs or leaves out any figure of the record fails it, and the
+# figures are then printed as one table. The ramp times are read from the deck.
+RAMP_DECK    := benches/records/supply_ramp.sp
+RAMP_TIMES   := $(shell sed -n 's/^foreach ramp_us //p' $(RAMP_DECK))
+RAMP_FIGURES := $(foreach time,$(RAMP_TIMES),supply_at_$(time)us_ma clamp_at_$(time)us_ma) \
+                safe_ramp_us plug_supply_peak_a plug_clamp_peak_a plug_on_us plug_charge_uc
+
+supply-ramp: netlists layouts
+	@mkdir -p build/records
+	@test -n "$(RAMP_TIMES)" || { echo "no ramp times in $(RAMP_DECK)"; exit 1; }
+	@for corner in $(CORNERS); do \
+	    rm -f build/records/$@.$$corner.status; \
+	    ( signoff sim records/sweeps.toml supply_ramp --corner $$corner -j 1 \
+	        --out build/records/$@.$$corner > build/records/$@.$$corner.log 2>&1; \
+	      echo $$? > build/records/$@.$$corner.status ) & \
+	done; wait
+	@for corner in $(CORNERS); do \
+	    log=build/records/$@.$$corner.log; \
+	    [ "$$(cat build/records/$@.$$corner.status)" = 0 ] || { cat $$log; exit 1; }; \
+	    ! grep -q -e 'ngspice: ' -e 'not measured' $$log || { cat $$log; exit 1; }; \
+	    for figure in $(RAMP_FIGURES); do \
+	        grep -q -E "^supply_ramp $$corner: (.*, )?$$figure=" $$log || \
+	            { echo "$$corner: $$figure missing, see $$log"; exit 1; }; \
+	    done; \
+	done
+	@awk -F': ' '/^supply_ramp [a-z_]+: / { \
+	        corner = substr($$1, 13); corners[++count] = corner; \
+	        n = split($$2, item, ", "); \
+	        for (i = 1; i <= n; i++) { \
+	            split(item[i], pair, "="); \
+	            if (!(pair[1] in seen)) { seen[pair[1]] = 1; names[++total] = pair[1] } \
+	            value[pair[1], corner] = pair[2] } } \
+	    END { printf "%-20s", "figure"; \
+	        for (c = 1; c <= count; c++) printf "%14s", corners[c]; print ""; \
+	        for (f = 1; f <= total; f++) { printf "%-20s", names[f]; \
+	            for (c = 1; c <= count; c++) printf "%14s", value[names[f], corners[c]]; \
+	            print "" } }' $(CORNERS:%=build/records/$@.%.log)
 
 # Every bench once at each crossing of the specification's ranges that the
 # locked corners leave out, JOBS runs at a time.
