@@ -8,7 +8,7 @@ esd_pad design notes
 
 Each note gives a failure met while building esd_pad, its cause and its fix.
 Notes 1 to 7 were met on the schematic with estimated wire loads, and notes 8
-to 15 on the drawn cells and the model. Every figure names its source and its
+to 16 on the drawn cells and the model. Every figure names its source and its
 run.
 
 1. Pad capacitance flatness of an equal pair
@@ -598,3 +598,172 @@ closed form, and a 10 pF die behind 1 GOhm against the shared charge of the
 store, were added. Each of 39 deliberate changes to a copy of the model (a
 factor of 2 in a value, a swapped sign or a dropped check) then failed at
 least one of the 25 tests of ``make check-model``.
+
+16. Supply ramp and hot plug
+============================
+
+Both detectors respond to the rise rate of VDD, not to its level, so a fast
+power-up turns the clamps on as an ESD event does. The 0.1 ms ramp of
+ramp_current draws about 1 uA, but a 10 us ramp draws 1.85 A at slow_cold and
+a hot plug holds both clamps on for several microseconds. The figures below
+come from ``make supply-ramp`` (benches/records/supply_ramp.sp, run through
+records/sweeps.toml at the three locked corners), with pad_devices and clamp_n
+extracted, the rest from schematics. Each ramp runs from 0 V to VDD through
+the package pin of the HBM fixture, and the pad is held at 0 V through
+1 kOhm, as in the ramp bench.
+
+The supply figure is the peak current of the supply source. The clamp figure
+is the peak current into the VDD ports of clamp_n and clamp_p, taken from the
+drop across their bus resistors in rail_clamp.spice. It holds the
+displacement current and leakage of the clamps' own junctions and wiring with
+their drain current, 0.45 uA to 1.1 uA at the 100 us ramp, where the
+detectors do not fire. The supply current also holds the displacement current
+of the rest of the die and the current of the detectors. The peak supply
+current of each ramp time is given below.
+
+.. list-table:: Peak supply current against ramp time
+   :header-rows: 1
+
+   * - Ramp, 0 V to VDD
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 2 us
+     - 2.88 A
+     - 2.39 A
+     - 3.33 A
+   * - 5 us
+     - 2.73 A
+     - 2.38 A
+     - 2.43 A
+   * - 10 us
+     - 1.04 A
+     - 1.85 A
+     - 265 mA
+   * - 15 us
+     - 188 mA
+     - 497 mA
+     - 59.4 mA
+   * - 20 us
+     - 68.7 mA
+     - 207 mA
+     - 16.4 mA
+   * - 25 us
+     - 72.3 uA
+     - 472 uA
+     - 256 uA
+   * - 30 us
+     - 9.36 uA
+     - 27.0 uA
+     - 11.2 uA
+   * - 50 us
+     - 1.80 uA
+     - 2.07 uA
+     - 2.76 uA
+   * - 100 us
+     - 0.89 uA
+     - 1.05 uA
+     - 1.54 uA
+
+The peak clamp current of the same runs is given below.
+
+.. list-table:: Peak clamp current against ramp time
+   :header-rows: 1
+
+   * - Ramp, 0 V to VDD
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 2 us
+     - 2.88 A
+     - 2.39 A
+     - 3.33 A
+   * - 5 us
+     - 2.73 A
+     - 2.38 A
+     - 2.42 A
+   * - 10 us
+     - 1.03 A
+     - 1.85 A
+     - 264 mA
+   * - 15 us
+     - 188 mA
+     - 496 mA
+     - 59.4 mA
+   * - 20 us
+     - 68.7 mA
+     - 207 mA
+     - 16.4 mA
+   * - 25 us
+     - 7.16 uA
+     - 109 uA
+     - 248 uA
+   * - 30 us
+     - 1.88 uA
+     - 1.71 uA
+     - 7.10 uA
+   * - 50 us
+     - 1.12 uA
+     - 1.02 uA
+     - 1.86 uA
+   * - 100 us
+     - 0.49 uA
+     - 0.45 uA
+     - 1.10 uA
+
+The fastest ramp of the set that draws at most 1 mA of supply current, with
+every slower ramp of the set doing the same, is 25 us at every corner. The
+20 us ramp still draws 16.4 mA (fast_hot) to 207 mA (slow_cold), so the
+firing ramp lies between 20 us and 25 us. slow_cold, with the longest RC,
+draws the most from 10 us to 20 us, and fast_hot, with the shortest, the
+least there and the most at 2 us.
+
+A hot plug steps the supply from 0 V to VDD in 10 ns through 0.1 Ohm and the
+same package pin. Its figures are given below. The time is counted from the
+first rise of the supply current through 10% of its peak to its last fall
+through that level, and the charge is the clamp current integrated over the
+30 us run.
+
+.. list-table:: Hot plug through 0.1 Ohm
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Peak supply current
+     - 2.54 A
+     - 2.11 A
+     - 2.97 A
+   * - Peak clamp current
+     - 2.54 A
+     - 2.11 A
+     - 2.97 A
+   * - Time above 10% of the peak
+     - 6.95 us
+     - 9.49 us
+     - 4.73 us
+   * - Charge through the clamps
+     - 12.8 uC
+     - 15.1 uC
+     - 9.93 uC
+
+The charge is 50 to 75 times the 0.2 uC of a 2 kV zap. At every corner the
+supply and clamp currents fell below 10% of their peaks before the end of
+the run. The clamp and bus metal has not been checked against this current
+and duration.
+
+The runs cap the step at 0.5 us, or at a twentieth of a faster ramp, and at
+100 ns in the hot plug. A rerun of the 10 us to 30 us ramps and the hot plug
+at slow_cold with a 0.1 us cap (20 ns in the hot plug) moved every supply
+figure and every clamp figure above 1 mA by less than 0.5%, and the hot-plug
+figures by less than 0.01%. The clamp current of
+the 25 us ramp fell from 109 uA to 73 uA, so clamp figures below 1 mA are
+indicative only, and the 1 mA limit is judged on the supply current.
+
+ngspice saves the current of a resistor in a transient only with the option
+savecurrents, which also saves every device current of the extracted cells,
+and ``.probe`` reaches devices at the top level only. The clamp current is
+therefore read as the drop across each bus resistor over its resistance,
+which the deck queries from the instance so that a resistor that follows
+metal_corner is read at its corner value.
