@@ -131,12 +131,85 @@ section 4 holds at the three corners of that range that the table names.
      -
      - 2 kV
      - pad voltage above 7 V at 2 kV, section 5
+   * - Supply ramp time, 0 V to VDD
+     - 25 us
+     -
+     - faster ramps fire the clamps, section 3.1
 
 The three corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V,
 -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Ratings
 beyond this range (DC pad current, supply above 3.6 V, CDM) are not
 characterised. A pad swinging below VSS needs the negative-swing pad, which is
 not built.
+
+3.1 Application limits
+----------------------
+
+Both rail clamps are triggered by the rise rate of VDD, so a supply that comes
+up too fast turns them on as an ESD event would. The supply must therefore
+ramp from 0 V to VDD no faster than the limit below, or the supply and its
+board must carry the current given for the faster ramps. The figures come
+from ``make supply-ramp`` (benches/records/supply_ramp.sp), with pad_devices
+and clamp_n extracted, the rest from schematics. Each ramp is driven through
+the package pin of the HBM fixture (0.2 Ohm, 2 nH, 0.5 pF to ground), and the
+ramps tested are 2, 5, 10, 15, 20, 25, 30, 50 and 100 us. The limit is the
+fastest ramp tested that draws at most 1 mA of supply current while every
+slower ramp does the same, as given in the table below.
+
+.. list-table:: Supply ramp limit
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Quantity
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Fastest ramp drawing at most 1 mA
+     - 25 us
+     - 25 us
+     - 25 us
+   * - Peak supply current at a 25 us ramp
+     - 72.3 uA
+     - 472 uA
+     - 256 uA
+   * - Peak supply current at a 20 us ramp
+     - 68.7 mA
+     - 207 mA
+     - 16.4 mA
+   * - Peak supply current at a 10 us ramp
+     - 1.04 A
+     - 1.85 A
+     - 265 mA
+
+A hot plug, in which the supply is switched onto the die in 10 ns through
+0.1 Ohm and the same package pin, fires both clamps. The current through
+them is given in the table below, from the same run and with the same
+sources. The time is counted from the first rise of the supply current
+through 10% of its peak to its last fall through that level. The charge is
+50 to 75 times that of a 2 kV HBM zap (0.2 uC). The clamp and bus metal has
+not been checked against this current and duration, so a hot plug is not
+rated.
+
+.. list-table:: Hot plug through 0.1 Ohm
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Quantity
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Peak clamp current
+     - 2.54 A
+     - 2.11 A
+     - 2.97 A
+   * - Time above 10% of the peak
+     - 6.95 us
+     - 9.49 us
+     - 4.73 us
+   * - Charge through the clamps
+     - 12.8 uC
+     - 15.1 uC
+     - 9.93 uC
 
 4. Results
 ==========
