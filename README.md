@@ -146,7 +146,7 @@ The records below run outside CI, each from its make target.
 | Target | Record | Kept in |
 |---|---|---|
 | `make records` | pad device drop at 1.33 A and the HBM level sweep, three corners | doc/design_notes.rst, section 6 |
-| `make supply-ramp` | peak supply and clamp current of ramps from 2 us to 100 us, the fastest ramp drawing at most 1 mA and a 10 ns hot plug through 0.1 Ohm, three corners | doc/design_notes.rst, section 16, and doc/datasheet.rst, section 3.1 |
+| `make supply-ramp` | peak supply and clamp current of ramps from 2 us to 100 us, the fastest ramp drawing at most 1 mA and a 10 ns hot plug through 0.1 Ohm, three corners | doc/design_notes.rst, section 18, and doc/datasheet.rst, section 3.1 |
 | `make crossings` | every bench once at the five corner crossings | doc/design_notes.rst, section 13 |
 | `make hd-check` | hd at typical with reltol 1e-5 and a 0.25 ns step | doc/design_notes.rst, section 14 |
 | `make plots` | datasheet plots of the pad capacitance, the PS zap, the peak against HBM level and both drawn cells | doc/plots/, doc/datasheet.rst |
