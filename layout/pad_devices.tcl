@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 
 # finger counts, 10 um each, even so that every device is whole units
-set mp_fingers 60
-set mn_fingers 54
+set mp_fingers 58
+set mn_fingers 52
 
 foreach count [list $mp_fingers $mn_fingers] {
     if {$count % 2} {
@@ -57,6 +57,7 @@ set top_half         0.31
 # ring straps and buses, Metal2 to Metal4
 set side_band        8.0
 set bus_width        22.5
+set top_bus_gap      8.5
 
 # Collector rings, the second guard ring of each device: an n-well ring tied
 # to VDD around MN_PAD and a p-tap ring tied to VSS around MP_PAD, each with
@@ -458,10 +459,18 @@ proc draw_straps {device gate_side} {
 # rail bus, Metal3 and Metal4 across the cell
 proc draw_bus {device} {
     set bus_u [dict get $device bus_u]
-    urect $device {metal3 metal4} -$::cell_half $bus_u $::cell_half \
-        [expr {$bus_u + $::bus_width}]
-    uvias $device {via3} -$::cell_half $bus_u $::cell_half \
-        [expr {$bus_u + $::bus_width}]
+    set bus_end [expr {$bus_u + $::bus_width}]
+    urect $device {metal3 metal4} -$::cell_half $bus_u $::cell_half $bus_end
+    uvias $device {via3} -$::cell_half $bus_u $::cell_half $bus_end
+
+    # The top metals keep the extraction's 8 um halo from the drain plate,
+    # so they lower the rail resistance without loading PAD.
+    set top_u [expr {$bus_u + $::top_bus_gap}]
+    urect $device {metal5 metal6 metal7} -$::cell_half $top_u $::cell_half $bus_end
+    uvias $device {via4} -$::cell_half $top_u $::cell_half $bus_end
+    set inset 0.6
+    urect $device {via5 via6} [expr {-$::cell_half + $inset}] [expr {$top_u + $inset}] \
+        [expr {$::cell_half - $inset}] [expr {$bus_end - $inset}]
 }
 
 # gate strap in Metal2 from the gate row to a rail bus
