@@ -15,7 +15,7 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
-.PHONY: all netlists layouts benches check-measure check-fit check-model test records \
+.PHONY: all netlists layouts benches check-measure check-fit check-model check-summary test records \
         pad-drop hbm-sweep crossings hd-check plots plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
@@ -49,22 +49,23 @@ build/layout/%.gds: layout/%.tcl
 	    -e 'unrecognized' -e 'unknown layer' -e 'usage:' build/layout/$*.log
 	test -s $@
 
-# Each bench prints its figures at typical and the verdict of each row that it
-# serves (met or missed, with the limit). A missed row still exits 1 here and
-# is left to make test, but a bench that errs or leaves a figure unmeasured
-# stops the build.
+# Every bench once at typical. A row that the configuration judges at other
+# corners or conditions is printed as not judged at typical. A missed row is
+# counted and the next bench runs, but a bench that errs, leaves a figure
+# unmeasured or prints a line that summary.py can't read stops the build.
+SIM_JOBS ?= 2
+SUMMARY  := benches/summary.py
+
 benches: netlists layouts
 	@mkdir -p build/benches
+	@rm -f build/benches/tally
 	@for bench in $(BENCHES); do \
 	    log=build/benches/$$bench.log; \
-	    signoff sim signoff/esd_pad.toml $$bench --corner typical > $$log 2>&1; \
-	    status=$$?; \
-	    awk -F': ' '/^[a-z_]+ typical[^:]*: /{ n = split($$2, item, ", "); \
-	        for (i = 1; i <= n; i++) print $$1 ": " item[i] }' $$log; \
-	    grep '^row ' $$log || true; \
-	    [ $$status -le 1 ] || exit 1; \
-	    ! grep -q -e 'ngspice: ' -e 'not measured' $$log || exit 1; \
+	    signoff sim signoff/esd_pad.toml $$bench --corner typical -j $(SIM_JOBS) > $$log 2>&1; \
+	    $(SUMMARY) bench --config signoff/esd_pad.toml --status $$? \
+	        --tally build/benches/tally $$bench $$log || { echo "see $$log"; exit 1; }; \
 	done
+	@$(SUMMARY) tally build/benches/tally
 
 check-measure:
 	tests/measure/run
@@ -72,10 +73,13 @@ check-measure:
 check-fit:
 	tests/fit/run
 
+check-summary:
+	tests/summary/run
+
 check-model:
 	tests/model/run
 
-test: netlists layouts check-measure check-fit check-model
+test: netlists layouts check-measure check-fit check-model check-summary
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
