@@ -122,12 +122,6 @@ def off_law(drain, current, slope, thermal):
     return current * math.exp(slope * drain) * -math.expm1(-drain / thermal)
 
 
-# into the pad: MN_PAD to VSS less MP_PAD from VDD
-def leak_law(volts, vdd, values, thermal):
-    return (off_law(volts, values["leak_n_i"], values["leak_n_k"], thermal)
-            - off_law(vdd - volts, values["leak_p_i"], values["leak_p_k"], thermal))
-
-
 # forward junction with its spreading and strap resistance
 def junction_law(amps, saturation, ideality, resistance, thermal):
     return ideality * thermal * math.log1p(amps / saturation) + resistance * amps
