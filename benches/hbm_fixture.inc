@@ -34,7 +34,8 @@ Cpin   board  tester_gnd  0.5p
 * ------------------------------------------------------------------------------
 
 * The 100 pF store starts charged to vzap, so every zap runs with uic. L and R
-* give a 10 ns 10-90% rise into a short. The current is i(l.xNAME.lhbm).
+* give a 7.9 ns 10-90% rise into a short (test case hbm_source_short). The
+* current is i(l.xNAME.lhbm).
 .subckt hbm out tester_gnd params: vzap=2000
 Chbm   store  tester_gnd  100p  ic={vzap}
 Rhbm   store  mid         1.5k

@@ -105,7 +105,8 @@ voltages by the rail resistance times the HBM current (about 0.6 V for every
 ==============================
 
 The IP is designed and characterised for the range below. Every row of
-section 4 holds at the three corners of that range that the table names.
+section 4 except ps_peak and nd_peak holds at the three corners of that range
+that the table names.
 
 .. list-table:: Operating range
    :header-rows: 1
@@ -359,7 +360,7 @@ The PS and ND pad voltages at 2 kV are above the 7 V of the specification.
 They are set by the bulk resistance that the kit's sg13_hv card places in
 series with every drain junction, and within 600 fF of pad capacitance the
 pad devices cannot be made wide enough (doc/design_notes.rst, section 10,
-four recorded attempts). The table gives the highest HBM level whose pad
+three recorded attempts). The table gives the highest HBM level whose pad
 voltage still holds 7 V at each corner, beside the 2 kV figures (``make
 hbm-sweep``, transistors, both cells extracted).
 
@@ -432,7 +433,7 @@ table says otherwise.
      - high puts the pad on the HBM tester, and its rising edge starts a zap with the chip unpowered
    * - zap_nd
      - input logic
-     - 0 for a PS zap (VSS pin grounded, positive level), 1 for an ND zap (VDD pin grounded, negative level)
+     - 0 for a PS zap (VSS pin grounded), 1 for an ND zap, in which the VDD pin is grounded, the store is charged to minus zap_v and the current flows from VDD through the clamp, the VSS rail and MN_PAD into the pad
    * - zap_v
      - input real
      - HBM level, V, taken at the rising edge of zap
@@ -448,8 +449,9 @@ r_source - i_leak(v). On the HBM path the model integrates the tester and
 package network of section 5 against the die, whose voltage for a path
 current i is the pad device law, the rail resistance and the clamp law in
 series. The die node is solved implicitly at each step because its time
-constant (0.6 pF against a few ohms) is far below the step. The tester values
-are module parameters. The fitted parameters are listed below.
+constant (about 2.4 ps for 0.6 pF against a few ohms, doc/design_notes.rst,
+section 15) is close to the 1 ps step. The tester values are module
+parameters. The fitted parameters are listed below.
 
 .. list-table:: Fitted parameters
    :header-rows: 1
@@ -464,9 +466,12 @@ are module parameters. The fitted parameters are listed below.
    * - cap_c0 to cap_c3
      - F, F/V, F/V2, F/V3
      - C(v) = c0 + c1 v + c2 v^2 + c3 v^3 over 0 V to VDD, held at the end values outside
-   * - leak_i0, leak_g
-     - A, S
-     - pad leakage i = i0 + g v
+   * - leak_n_i, leak_n_k
+     - A, 1/V
+     - MN_PAD off, pad to VSS, i = i0 exp(k v) (1 - exp(-v / vt)), with vt = kT/q at temp
+   * - leak_p_i, leak_p_k
+     - A, 1/V
+     - MP_PAD off, VDD to pad, the same law in VDD - v
    * - ps_is, ps_n, ps_rs
      - A, 1, Ohm
      - MP_PAD with its straps, v = n vt ln(1 + i / is) + rs i
@@ -539,11 +544,12 @@ PS peak of this design. It is not a model of CDM or of a powered zap.
 
 ps_peak and nd_peak are not met. At 2 kV the pad reaches 8.26 V in the PS
 zap and 8.36 V in the ND zap at slow_cold (transistors, both cells
-extracted, CI), against 7 V. Four recorded attempts on the drawn form
+extracted, CI), against 7 V. Three recorded attempts on the drawn form
 (doc/design_notes.rst, section 10) show that 7 V needs about 0.75 pF of
 extracted pad capacitance, above the 600 fF of pad_cap, so both rows are
-candidates for out of reach. They stay open in signoff/pending with these
-figures, and the pad holds 7 V up to the HBM levels of section 5.
+recorded as out of reach in signoff/esd_pad.limits.toml. They stay open in
+signoff/pending with these figures, and the pad holds 7 V up to the HBM levels
+of section 5.
 
 The items below are not built or not covered.
 

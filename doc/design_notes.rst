@@ -381,7 +381,8 @@ ND, and each MP_PAD finger about 0.073 V off PS. To reach 7 V at slow_cold
 about 17 more fingers of each would be needed, about 160 fF more at the pad,
 so 7 V in both modes needs about 0.75 pF of extracted pad capacitance against
 the 600 fF limit. ps_peak and nd_peak therefore stay open with their worst
-figures, and are candidates for out of reach.
+figures. Their out_of_reach records in signoff/esd_pad.limits.toml count three
+attempts: 1, 3 (which replaced 2, with 3a beside it) and 4.
 
 11. Source straps and the width rule
 ====================================

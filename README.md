@@ -105,7 +105,7 @@ metal resistance (47 mOhm and 43 mOhm), which adds about 60 mV.
 The PS and ND peaks are set by the bulk resistance that the kit's sg13_hv
 card places in series with every drain junction. Within the 600 fF of pad
 capacitance the pad devices reach 8.26 V and 8.36 V at slow_cold, and
-doc/design_notes.rst (section 10) records the four attempts on the drawn
+doc/design_notes.rst (section 10) records the three attempts on the drawn
 form. The table below gives the highest HBM level whose peak still holds the
 7 V of ps_peak and nd_peak, beside the 2 kV figures (`make hbm-sweep`, both
 cells extracted).
