@@ -89,7 +89,7 @@ def summarize(log, bench, corner_name, status, config):
         raise SummaryError(f"{log}: missing") from None
 
     printed, seen, counts = [], [], {"met": 0, "missed": 0, "unjudged": 0}
-    missed_anywhere = False
+    missed_anywhere = closed = False
     label = re.compile(rf"^({re.escape(bench)} {re.escape(corner_name)}(?: [^:]*)?): (.*)$")
     for number, line in enumerate(lines, 1):
         where = f"{log}:{number}"
@@ -121,13 +121,13 @@ def summarize(log, bench, corner_name, status, config):
             if unmeasured := [item for item in items if item.endswith("=none")]:
                 raise SummaryError(f"{where}: not measured: {', '.join(unmeasured)}")
             printed += [f"{match.group(1)}: {item}" for item in items]
-        elif CLOSING.match(line):
-            continue
+        elif CLOSING.match(line) and number == len(lines):
+            closed = True
         else:
             raise SummaryError(f"{where}: unparsed line: {line}")
 
-    if not printed:
-        raise SummaryError(f"{log}: no figures")
+    if not printed or not closed:
+        raise SummaryError(f"{log}: no figures, or no closing line from signoff")
     if missing := [name for name in served if name not in seen]:
         raise SummaryError(f"{log}: no verdict for {', '.join(missing)}")
     if status not in (0, 1) or (status == 1) != missed_anywhere:
