@@ -129,12 +129,20 @@ signoff/pending lists every open row and every part not built yet.
 
 The two commands are below. `make` builds the xschem netlists and both
 layouts (Magic, into build/layout/) and runs every bench once at the typical
-corner. For each bench it prints the figures and the verdict of each row that
-the bench serves (met or missed, with its limit and corner), so a first run
-reads as a summary. `make test` is the CI check: it builds from source, runs
-the tests of the bench measurements, the model fit and the model, and then
-`signoff run` on each configuration in signoff/ (esd_pad, pad_devices and
-clamp_n).
+corner, SIM_JOBS signoff jobs at a time (2 by default). For each bench it
+prints the figures and the verdict of each row that the configuration judges
+at typical (met or missed, with its limit). A row that the configuration
+judges only at other corners or conditions, such as ps_pad_slow_cold or
+pad_leakage at 85 C, is printed as not judged at typical, and the last line
+gives the number of rows met, missed and not judged at typical. A missed row
+does not stop `make`, which counts it and goes on to the next bench. A bench
+that errs, leaves a figure unmeasured or prints a line that benches/summary.py
+can't read stops it. From a clean build/, `make SIM_JOBS=2` took 17 min 20 s
+on a machine with 8 cores and ended with 17 rows met, 2 missed (ps_peak and
+nd_peak) and 14 not judged at typical. `make test` is the CI check: it builds
+from source, runs the tests of the bench measurements, the model fit, the
+model and the bench summary, and then `signoff run` on each configuration in
+signoff/ (esd_pad, pad_devices and clamp_n).
 
 ```
 make
@@ -187,7 +195,7 @@ PDK_ROOT (default /opt/pdk).
 | xschem | netlists of the leaf cells |
 | magic | both layouts, from layout/*.tcl |
 | ngspice | every bench, with the kit's OSDI models |
-| python3 | tests of the bench measurements, the fit and the model (tests/*/run), the model bench's fit, and the venv of `make plots` |
+| python3 | tests of the bench measurements, the fit, the model and the bench summary (tests/*/run), the model bench's fit, the bench summary of `make`, and the venv of `make plots` |
 | iverilog, vvp | Icarus Verilog 13, the SystemVerilog model of the pad, its tests and the model bench |
 | make, sed, grep, awk, patch | build and planted faults |
 
