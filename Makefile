@@ -15,8 +15,9 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
-.PHONY: all netlists layouts extractions benches check-measure check-fit check-model test \
-        records pad-drop hbm-sweep supply-ramp crossings hd-check cap-max plots plot-models clean
+.PHONY: all netlists layouts extractions benches check-measure check-fit check-model \
+        check-summary test records pad-drop hbm-sweep supply-ramp crossings hd-check cap-max \
+        plots plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
 .DELETE_ON_ERROR:
@@ -93,22 +94,23 @@ build/extracted/pad_devices_cmax.spice: build/extracted/pad_devices_nominal.spic
 	    { print } \
 	    END { if (!count) { print "no capacitor" > "/dev/stderr"; exit 1 } }' $< > $@
 
-# Each bench prints its figures at typical and the verdict of each row that it
-# serves (met or missed, with the limit). A missed row still exits 1 here and
-# is left to make test, but a bench that errs or leaves a figure unmeasured
-# stops the build.
+# Every bench once at typical. A row that the configuration judges at other
+# corners or conditions is printed as not judged at typical. A missed row is
+# counted and the next bench runs, but a bench that errs, leaves a figure
+# unmeasured or prints a line that summary.py can't read stops the build.
+SIM_JOBS ?= 2
+SUMMARY  := benches/summary.py
+
 benches: netlists layouts
 	@mkdir -p build/benches
+	@rm -f build/benches/tally
 	@for bench in $(BENCHES); do \
 	    log=build/benches/$$bench.log; \
-	    signoff sim signoff/esd_pad.toml $$bench --corner typical > $$log 2>&1; \
-	    status=$$?; \
-	    awk -F': ' '/^[a-z_]+ typical[^:]*: /{ n = split($$2, item, ", "); \
-	        for (i = 1; i <= n; i++) print $$1 ": " item[i] }' $$log; \
-	    grep '^row ' $$log || true; \
-	    [ $$status -le 1 ] || exit 1; \
-	    ! grep -q -e 'ngspice: ' -e 'not measured' $$log || exit 1; \
+	    signoff sim signoff/esd_pad.toml $$bench --corner typical -j $(SIM_JOBS) > $$log 2>&1; \
+	    $(SUMMARY) bench --config signoff/esd_pad.toml --status $$? \
+	        --tally build/benches/tally $$bench $$log || { echo "see $$log"; exit 1; }; \
 	done
+	@$(SUMMARY) tally build/benches/tally
 
 check-measure:
 	tests/measure/run
@@ -116,11 +118,14 @@ check-measure:
 check-fit:
 	tests/fit/run
 
+check-summary:
+	tests/summary/run
+
 check-model:
 	tests/model/run
 
 # Each configuration's wall and CPU time is printed after its verdict.
-test: netlists layouts extractions check-measure check-fit check-model
+test: netlists layouts extractions check-measure check-fit check-model check-summary
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    /usr/bin/time -f "time of $$config: %e s wall, %U s user, %S s system" \
