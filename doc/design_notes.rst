@@ -876,3 +876,92 @@ and ``.probe`` reaches devices at the top level only. The clamp current is
 therefore read as the drop across each bus resistor over its resistance,
 which the deck queries from the instance so that a resistor that follows
 metal_corner is read at its corner value.
+
+19. Pad capacitance margin
+==========================
+
+The budget of note 16 was worked down in the attempts below. Each pad
+capacitance is the largest over 0 V to VDD at the slow-hot crossing (ss,
+3.0 V, 85 C), on the nominal extraction (``signoff sim signoff/esd_pad.toml
+padcap --corner slow_cold``, row pad_cap_slow_hot) and on the kit's
+high-capacitance extraction (``signoff run signoff/pad_devices_hc.toml``).
+Attempt 1 was not drawn into the cell: its figures are those of attempt 0
+with the wiring of a Magic extraction of the changed drawing. The pad
+voltages are those of the zap bench at slow_cold (``signoff sim
+signoff/esd_pad.toml zap --corner slow_cold``), with the path resistors at
+the kit's high-end metal and clamp_p's estimated metal resistance in place,
+pad_devices and clamp_n extracted and the rest from schematics. Their rows
+hold them to 6.45 V (NS), 6.34 V (PD), 8.67 V (PS) and 8.77 V (ND).
+
+.. list-table:: Attempts on the pad capacitance margin
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Pad cap, nominal
+     - Pad cap, high
+     - NS, PD, PS, ND at slow_cold
+     - Outcome
+   * - 0
+     - drawing of notes 10 and 11, MN_PAD 54 and MP_PAD 60 fingers
+     - 599.8 fF
+     - 632.9 fF
+     - 6.30, 6.21, 8.46, 8.56 V
+     - starting point
+   * - 1
+     - TopMetal1 of the bond pad taken from under the opening
+     - 599.1 fF
+     - 632.2 fF
+     - unchanged, no path metal moves
+     - not taken, 0.7 fF
+   * - 2
+     - bond pad in TopMetal2 alone, each plate run in under the pad edge for 69 and 90 TopVia2
+     - 581.6 fF
+     - 613.1 fF
+     - see 2a
+     - taken
+   * - 2a
+     - collector rings of note 17 added to attempt 2
+     - 586.1 fF
+     - 618.1 fF
+     - 6.30, 6.21, 8.46, 8.55 V
+     - taken
+   * - 3
+     - Metal5, TopMetal1 and TopMetal2 on both rail buses 8.5 um clear of the plates, then MN_PAD 52 and MP_PAD 58 fingers
+     - 566.6 fF
+     - 597.6 fF
+     - 6.42, 6.31, 8.57, 8.68 V
+     - taken, every row met
+
+The top metals of the buses take about 48 mOhm out of the VSS path and
+52 mOhm out of the VDD path at the high-end metal, about 60 mV in each
+mode, with no change at PAD, because they keep clear of the plates by more
+than the extraction's 8 um halo. That margin went into two fingers of
+each device, each about 5.1 fF on the high extraction and 0.06 V (NS) to
+0.09 V in its modes. The NS and PD rows keep 26 mV at slow_cold and 30 mV
+and 35 mV at slow_cold with 85 C, so no further finger can go. The PS and
+ND peaks rose by 0.31 V and 0.32 V at slow_cold over the CI figures of note
+12, of which about 0.2 V comes from the high-end metal and clamp_p's metal
+that the earlier figures left out, so ps_peak and nd_peak, out of reach
+already, are further from 7 V.
+
+With the wiring of the nominal extraction scaled by 1.23, the largest ratio
+of maximum to target capacitance in the kit's process specification
+(section 2.17), the pad capacitance is 610.9, 616.6, 605.6 and 623.9 fF at
+typical, slow_cold, fast_hot and the slow-hot crossing (``make cap-max``).
+This is a bound, since no wafer puts every metal at its maximum at once,
+and it is stated in the datasheet beside the rows.
+
+20. Project extractions
+=======================
+
+The first project extraction of the pad cell, Magic's netlist renamed to the
+cell, read 753.9 fF at the slow-hot crossing where the sign-off extraction
+read 599.8 fF. The sign-off extraction marks its devices pre_layout=0, and
+without that the kit's model adds its own overlap estimate on top of the
+drawn metal. The Makefile now adds pre_layout=0 to every device line.
+
+Magic takes an unknown extraction style name with a message and goes on in
+its nominal style, so a misspelt style would have given the nominal
+figures under the high-capacitance name. The Makefile requires the line
+that confirms the style in Magic's log.
