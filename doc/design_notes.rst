@@ -937,8 +937,8 @@ The top metals of the buses take about 48 mOhm out of the VSS path and
 52 mOhm out of the VDD path at the high-end metal, about 60 mV in each
 mode, with no change at PAD, because they keep clear of the plates by more
 than the extraction's 8 um halo. That margin went into two fingers of
-each device, each about 5.1 fF on the high extraction and 0.06 V (NS) to
-0.09 V in its modes. The NS and PD rows keep 26 mV at slow_cold and 30 mV
+each device, each about 5.1 fF on the high extraction and 0.08 V to 0.09 V
+in each of its two modes. The NS and PD rows keep 26 mV at slow_cold and 30 mV
 and 35 mV at slow_cold with 85 C, so no further finger can go. The PS and
 ND peaks rose by 0.31 V and 0.32 V at slow_cold over the CI figures of note
 12, of which about 0.2 V comes from the high-end metal and clamp_p's metal
