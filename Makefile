@@ -17,7 +17,7 @@ BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
 .PHONY: all netlists layouts extractions benches check-measure check-fit check-model \
         check-summary test records pad-drop hbm-sweep supply-ramp crossings hd-check cap-max \
-        plots plot-models clean
+        plots plot-layouts plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
 .DELETE_ON_ERROR:
@@ -222,6 +222,10 @@ PLOT_VENV     := build/plots/venv
 
 plots: $(PLOT_VENV)/installed layouts hbm-sweep plot-models
 	$(PLOT_VENV)/bin/python plots/make_plots.py
+
+# the layout plots alone, which need no simulation
+plot-layouts: $(PLOT_VENV)/installed layouts
+	$(PLOT_VENV)/bin/python plots/make_plots.py --layouts-only
 
 $(PLOT_VENV)/installed: Makefile
 	rm -rf $(PLOT_VENV)

@@ -17,11 +17,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 import klayout.lay as klay
+import klayout.db as kdb
 from PIL import Image
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 CELLS   = ["pad_devices", "clamp_n"]
+
+# lower left corner of MN_PAD with both of its rings, x1 y1 x2 y2 in um
+RING_CORNER = (-38.0, -66.0, -18.0, -38.0)
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:purple", "fast_hot": "tab:red"}
 DPI     = 100
 
@@ -254,7 +258,7 @@ def plot_levels(args, data):
 
 # The picture is drawn by KLayout at the pixel size of the axes, so that
 # matplotlib places it without resampling the stipples.
-def plot_layout(args, cell):
+def plot_layout(args, cell, window=None, name=None, title=None):
     gds = args.layouts / f"{cell}.gds"
     view = klay.LayoutView()
     view.load_layout(str(gds))
@@ -275,6 +279,8 @@ def plot_layout(args, cell):
     if top is None or top.name != cell:
         raise InputError(f"{gds}: top cell is not {cell}")
     box = top.dbbox()
+    if window is not None:
+        box = kdb.DBox(*window)
 
     # sizes in pixels
     width, left, right, bottom, top_margin = 800, 80, 30, 110, 40
@@ -294,11 +300,11 @@ def plot_layout(args, cell):
     axes.imshow(image, extent=(box.left, box.right, box.bottom, box.top),
                 interpolation="none")
 
-    axes.set_title(f"{cell}, drawn layout")
+    axes.set_title(title or f"{cell}, drawn layout")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    save(figure, args, f"{cell}.png", f"make layouts, build/layout/{cell}.gds",
-         f"drawn layout, {box.width():.1f} x {box.height():.1f} um, "
+    save(figure, args, name or f"{cell}.png", f"make layouts, build/layout/{cell}.gds",
+         f"drawn layout, {box.width():.1f} x {box.height():.1f} um{' window' if window else ''}, "
          f"kit layer colours, contacts and vias hidden")
 
 
@@ -312,21 +318,25 @@ def main():
     parser.add_argument("--models",  type=pathlib.Path, default=ROOT / "build" / "plots")
     parser.add_argument("--layouts", type=pathlib.Path, default=ROOT / "build" / "layout")
     parser.add_argument("--out",     type=pathlib.Path, default=ROOT / "doc" / "plots")
+    parser.add_argument("--layouts-only", action="store_true",
+                        help="draw the layout plots alone, from build/layout")
     args = parser.parse_args()
 
     pdk_root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     args.layer_props = pdk_root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
     try:
-        data = read_inputs(args)
         args.revision = revision()
         args.out.mkdir(parents=True, exist_ok=True)
-
-        plot_cap(args, data)
-        plot_zap(args, data)
-        plot_levels(args, data)
+        if not args.layouts_only:
+            data = read_inputs(args)
+            plot_cap(args, data)
+            plot_zap(args, data)
+            plot_levels(args, data)
         for cell in CELLS:
             plot_layout(args, cell)
+        plot_layout(args, "pad_devices", RING_CORNER, "pad_devices_rings.png",
+                    "pad_devices, guard and collector rings at a corner of MN_PAD")
     except InputError as error:
         print(f"make_plots.py: {error}", file=sys.stderr)
         return 1
