@@ -100,3 +100,38 @@ Each case below was found by reading the plan against the specification and the 
      - low
      - The fixed-resistor zap is repeated with a heavy package (100 Ohm, 2 uH per pin) against the closed form of the series RLC discharge.
      - test zap_package_ps of ``make check-model``
+   * - C1
+     - Neither pad device had a second guard ring. A latch-up injection (the pad about 100 mA beyond a rail) forward-biases a pad junction, and its minority carriers had no collector before the next cell. The kit's layout rules (section 7.2.1) ask for double rings at pad-connected devices, and the kit's DRC deck does not check latch-up.
+     - high
+     - An n-well ring with n-tap at VDD around MN_PAD's p-tap ring and a p-tap ring at VSS around MP_PAD's n-well, both with two contact rows all round, strapped to the far rail bus by side trunks kept 8 um from the pad (design notes, section 17). The datasheet gives the keep-out distance.
+     - DRC and LVS of pad_devices.toml, the cell picture and its ring detail
+   * - C2
+     - The main figure held by 0.2 fF at the slow-hot crossing, and only at the kit's nominal metal capacitance. About 270 fF of the 599.8 fF was wiring, and the kit's high-capacitance extraction put it at 632.9 fF.
+     - high
+     - Budget written line by line, then a TopMetal2 bond pad (19.7 fF), top metals on the rail buses that buy back pad voltage margin, and two fingers off each device (design notes, sections 16 and 19). 597.6 fF on the high-capacitance extraction and 566.6 fF nominal at the slow-hot crossing.
+     - pad_devices_hc.toml (pad_cap at four corners), pad_cap_slow_hot, ``make cap-max``
+   * - C3
+     - The rail clamps fire on any supply ramp faster than about 25 us (1.85 A at a 10 us ramp, slow_cold), and a hot plug through 0.1 Ohm holds them at 2.5 A for about 7 us.
+     - medium
+     - Not changed in the circuit. The fastest ramp that draws at most 1 mA (25 us at every corner) and the hot plug are recorded and stated as application limits in the datasheet. Shortening the detector RC and checking the clamp metal against the hot plug are left to the drawing of the rail clamp.
+     - ``make supply-ramp``, design notes section 18, datasheet section 3.1
+   * - C4
+     - Rows run with pad_devices and clamp_n extracted and clamp_p, trigger_n and trigger_p from their schematics were called extracted, while the sign-off report called them met on the schematic.
+     - medium
+     - Every figure of the README, the datasheet and the design notes names what was extracted and what came from schematics. Only the pad capacitance and pad leakage rows, whose benches hold the pad cell alone, are called extracted.
+     - the results tables, read against the sign-off report
+   * - C5
+     - The model agreement row cannot catch a gross model error. With the rail resistance left out of the model the PS peak error is 7.6%, inside the 10% of model_agreement, and only the PS peak is judged.
+     - medium
+     - Not fixed yet. Rows on the model's PS and ND peak errors and its PS waveform, with a planted model fault, are listed as not built.
+     - signoff/pending, model_error_rows
+   * - C6
+     - Lesser points: clamp_p carried no metal resistance, the path resistors stayed at typical metal at every corner, ``make`` printed rows pinned to other corners as judged at typical, the known miss pad_cap_mid_sw passed whatever its failure, one fit test drew its data from the law that it fits, and parts of the datasheet were stale.
+     - low
+     - clamp_p's metal estimated from clamp_n's plan (Rcell_vdd_p, Rcell_vss_p), every path resistor follows metal_corner, ``make`` prints a row only where it is judged at typical and ends with a tally, the known miss must read its documented 400 fF, the leakage fit is checked against a transistor table, and the datasheet items were brought in line.
+     - the pad voltage rows at every corner, ``make check-summary``, ``make check-measure``, ``make check-fit``
+   * - D4
+     - The capacitance budget of the margin did not close on its levers: 661.9 fF at the slow-hot crossing with the wiring at its specified maximum, and TopMetal1 under the bond pad was taken as about 15 fF.
+     - medium
+     - Judged on the kit's own high-capacitance extraction. TopMetal1 under the opening alone gave back 0.7 fF, because its inner edge then fringes to the substrate, so the whole TopMetal1 of the pad went instead (design notes, sections 16 and 19). The bound with every metal at its maximum is recorded, 623.9 fF, and not held by a row.
+     - pad_devices_hc.toml, ``make cap-max``
