@@ -140,14 +140,20 @@ CORNERS := typical slow_cold fast_hot
 
 records: pad-drop hbm-sweep
 
-# The three corners run at once, one ngspice thread each.
-pad-drop hbm-sweep: netlists layouts
+# The three corners of a record run at once, one ngspice thread each, and
+# each leaves its exit status beside its log.
+define run_corners
 	@mkdir -p build/records
 	@for corner in $(CORNERS); do \
+	    rm -f build/records/$@.$$corner.status; \
 	    ( signoff sim records/sweeps.toml $(subst -,_,$@) --corner $$corner -j 1 \
 	        --out build/records/$@.$$corner > build/records/$@.$$corner.log 2>&1; \
 	      echo $$? > build/records/$@.$$corner.status ) & \
 	done; wait
+endef
+
+pad-drop hbm-sweep: netlists layouts
+	$(run_corners)
 	@for corner in $(CORNERS); do \
 	    log=build/records/$@.$$corner.log; \
 	    [ "$$(cat build/records/$@.$$corner.status)" = 0 ] || { cat $$log; exit 1; }; \
@@ -163,14 +169,8 @@ RAMP_FIGURES := $(foreach time,$(RAMP_TIMES),supply_at_$(time)us_ma clamp_at_$(t
                 safe_ramp_us plug_supply_peak_a plug_clamp_peak_a plug_on_us plug_charge_uc
 
 supply-ramp: netlists layouts
-	@mkdir -p build/records
 	@test -n "$(RAMP_TIMES)" || { echo "no ramp times in $(RAMP_DECK)"; exit 1; }
-	@for corner in $(CORNERS); do \
-	    rm -f build/records/$@.$$corner.status; \
-	    ( signoff sim records/sweeps.toml supply_ramp --corner $$corner -j 1 \
-	        --out build/records/$@.$$corner > build/records/$@.$$corner.log 2>&1; \
-	      echo $$? > build/records/$@.$$corner.status ) & \
-	done; wait
+	$(run_corners)
 	@for corner in $(CORNERS); do \
 	    log=build/records/$@.$$corner.log; \
 	    [ "$$(cat build/records/$@.$$corner.status)" = 0 ] || { cat $$log; exit 1; }; \

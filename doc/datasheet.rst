@@ -50,8 +50,8 @@ are xschem schematics.
      - Content
      - Size
    * - pad_devices
-     - bond pad (80 um, 66 um opening), MN_PAD 54 x 10 um (L 0.45 um), MP_PAD 60 x 10 um (L 0.4 um)
-     - 84.0 x 156.8 um, drawn
+     - bond pad (TopMetal2, 80 um, 66 um opening), MN_PAD 52 x 10 um (L 0.45 um), MP_PAD 58 x 10 um (L 0.4 um), each in a guard ring and a collector ring
+     - 106.6 x 159.9 um, drawn
    * - clamp_n
      - 20 units of 200 um sg13_hv_nmos (L 0.45 um), 4000 um in all, gate strap fed from the middle
      - 94.0 x 62.2 um, drawn
@@ -65,13 +65,17 @@ are xschem schematics.
      - cap_cmim 3.1 pF from VDD, rhigh 1 MOhm to VSS, inverter 160 um / 480 um
      - schematic
 
-Both drawn cells are pictured below (``make plots``).
+Both drawn cells are pictured below, with a detail of the rings at a corner
+of MN_PAD (``make plot-layouts``).
 
 .. image:: plots/pad_devices.png
    :width: 45%
 
 .. image:: plots/clamp_n.png
    :width: 50%
+
+.. image:: plots/pad_devices_rings.png
+   :width: 45%
 
 2. Pins
 =======
@@ -97,9 +101,22 @@ share the supply rails. Their pins are given below.
      - ground, MN_PAD source and p-substrate, clamp sources
 
 The rows of section 4 assume 0.5 Ohm of rail between the pad cell and the
-rail clamp in each of VDD and VSS. A longer rail raises the PS and ND pad
-voltages by the rail resistance times the HBM current (about 0.6 V for every
-0.5 Ohm at 2 kV).
+rail clamp in each of VDD and VSS, joined to the pad cell's rail bus at one
+cell edge. The buses run across the cell in Metal3 to TopMetal2. A longer
+rail raises the PS and ND pad voltages by the rail resistance times the HBM
+current (about 0.6 V for every 0.5 Ohm at 2 kV).
+
+Each pad device sits in a guard ring of its own rail (a p-tap ring at VSS
+around MN_PAD, an n-tap ring at VDD around MP_PAD's n-well) and a collector
+ring outside it (an n-well ring at VDD around MN_PAD, a p-tap ring at VSS
+around MP_PAD), the double ring that the kit's layout rules (section 7.2.1)
+ask between pad-connected devices and the internal circuit. The collector
+rings are 11.5 um from the pad opening and at least 18.4 um inside the cell
+boundary, so other circuits must be kept outside the cell boundary, which
+keeps their wells and diffusions at least 18.4 um from the rings. The kit's
+DRC deck checks the tie distances of section 7.2.2 of those rules, which the
+cell meets, and not the double rings of section 7.2.1, so the rings are
+shown in the cell pictures of section 1 and are not covered by DRC.
 
 3. Operating range and ratings
 ==============================

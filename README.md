@@ -142,7 +142,9 @@ on a machine with 8 cores and ended with 17 rows met, 2 missed (ps_peak and
 nd_peak) and 14 not judged at typical. `make test` is the CI check: it builds
 from source, runs the tests of the bench measurements, the model fit, the
 model and the bench summary, and then `signoff run` on each configuration in
-signoff/ (esd_pad, pad_devices and clamp_n).
+signoff/ (esd_pad, pad_devices, pad_devices_hc and clamp_n). Before the
+sign-off it extracts the pad cell a second time in the kit's
+high-capacitance style into build/extracted/ for pad_devices_hc.
 
 ```
 make
@@ -157,7 +159,9 @@ The records below run outside CI, each from its make target.
 | `make supply-ramp` | peak supply and clamp current of ramps from 2 us to 100 us, the fastest ramp drawing at most 1 mA and a 10 ns hot plug through 0.1 Ohm, three corners | doc/design_notes.rst, section 18, and doc/datasheet.rst, section 3.1 |
 | `make crossings` | every bench once at the five corner crossings | doc/design_notes.rst, section 13 |
 | `make hd-check` | hd at typical with reltol 1e-5 and a 0.25 ns step | doc/design_notes.rst, section 14 |
+| `make cap-max` | pad capacitance with the nominal wiring scaled by 1.23, the largest ratio of maximum to target metal capacitance in the kit's process specification, at four corners | doc/design_notes.rst, section 19, and doc/datasheet.rst, section 6 |
 | `make plots` | datasheet plots of the pad capacitance, the PS zap, the peak against HBM level and both drawn cells | doc/plots/, doc/datasheet.rst |
+| `make plot-layouts` | the layout plots alone, with the ring detail of pad_devices | doc/plots/, doc/datasheet.rst |
 
 `make plots` runs `make hbm-sweep` and the model bench at the three corners,
 sweeps the model's peak against HBM level at typical, installs matplotlib and
