@@ -575,13 +575,15 @@ parameters. The fitted parameters are listed below.
      - V, A/V2, Ohm
      - both rail clamps with their gates at the rail, v = vt + sqrt(i / beta) + ron i
 
-The model bench simulates at each corner, with both drawn cells extracted,
-the pad capacitance at 100 MHz over 0 V to VDD, the pad leakage, and a PS and
-an ND current ramp of 1.5 A in 20 ns through the die of the HBM fixture.
-The ramp is as steep as the HBM rise, so both detectors hold their clamps on
-as they do in a zap. The bench fits the laws by least squares, stops when a
-fit misses by more than its bound (1% rms for C(v), 100 mV for a pad device,
-50 mV for the clamp), and then runs the model's PS zap at 2 kV in Icarus and
+The model bench simulates at each corner, with pad_devices and clamp_n
+extracted and the rest from schematics, the pad capacitance at 100 MHz over
+0 V to VDD, the pad leakage, and a PS and an ND current ramp of 1.5 A in
+20 ns through the die of the HBM fixture. The ramp is as steep as the HBM
+rise, so both detectors hold their clamps on as they do in a zap. The bench
+fits the laws by least squares, stops when a fit misses by more than its
+bound (1% rms for C(v), a tenth of the largest pad leakage for the off-state
+laws, 100 mV for a pad device, 10 mV for the rail, 50 mV for the clamp), and
+then runs the model's PS zap at 2 kV in Icarus and
 the transistor PS zap of the hbm_ps bench in ngspice, both over 100 ns. Its
 agreement at each corner is given below.
 
