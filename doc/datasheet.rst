@@ -187,16 +187,16 @@ slower ramp does the same, as given in the table below.
      - 25 us
      - 25 us
    * - Peak supply current at a 25 us ramp
-     - 72.3 uA
+     - 72.4 uA
      - 472 uA
-     - 256 uA
+     - 253 uA
    * - Peak supply current at a 20 us ramp
-     - 68.7 mA
-     - 207 mA
-     - 16.4 mA
+     - 68.8 mA
+     - 204 mA
+     - 16.5 mA
    * - Peak supply current at a 10 us ramp
-     - 1.04 A
-     - 1.85 A
+     - 1.02 A
+     - 1.73 A
      - 265 mA
 
 A hot plug, in which the supply is switched onto the die in 10 ns through
@@ -204,7 +204,7 @@ A hot plug, in which the supply is switched onto the die in 10 ns through
 them is given in the table below, from the same run and with the same
 sources. The time is counted from the first rise of the supply current
 through 10% of its peak to its last fall through that level. The charge is
-50 to 75 times that of a 2 kV HBM zap (0.2 uC). The clamp and bus metal has
+50 to 70 times that of a 2 kV HBM zap (0.2 uC). The clamp and bus metal has
 not been checked against this current and duration, so a hot plug is not
 rated.
 
@@ -217,29 +217,36 @@ rated.
      - slow_cold
      - fast_hot
    * - Peak clamp current
-     - 2.54 A
-     - 2.11 A
-     - 2.97 A
+     - 2.48 A
+     - 2.03 A
+     - 2.94 A
    * - Time above 10% of the peak
-     - 6.95 us
-     - 9.49 us
-     - 4.73 us
+     - 6.87 us
+     - 9.35 us
+     - 4.69 us
    * - Charge through the clamps
-     - 12.8 uC
-     - 15.1 uC
-     - 9.93 uC
+     - 12.4 uC
+     - 14.3 uC
+     - 9.73 uC
 
 4. Results
 ==========
 
 The table gives the worst figure of each row of the specification over the
 three corners, with 10 mismatch samples a corner where the row asks for them.
-Figures come from the extracted layout of pad_devices and clamp_n
-(capacitance extraction, with the drawn metal resistance kept in the SPICE
-levels above) together with the schematics of clamp_p, trigger_n and
-trigger_p, or from the SystemVerilog model where the Source column says so.
-The run named CI is ``signoff run signoff/esd_pad.toml``, started by
-``make test`` in .ci/run on a clean clone.
+The path resistors take the kit's nominal metal and via resistance at
+typical, its high-end values at slow_cold and its low-end values at fast_hot.
+The Source column says what was simulated. A row marked extracted holds the
+pad cell alone, with pad_devices extracted (capacitance extraction, the
+drawn metal resistance kept in esd_pad.spice). A row marked mixed has
+pad_devices and clamp_n extracted and clamp_p, trigger_n and trigger_p from
+their schematics with the estimated loads of rail_clamp.spice. High C is
+pad_devices extracted in the kit's high-capacitance style (ngspice(hrhc)),
+and model is the SystemVerilog model with parameters fitted from mixed runs.
+The sign-off report calls a row met "on the schematic" when any cell of its
+run comes from a schematic, so every mixed row reads that way there. The run
+named CI is ``signoff run`` of each configuration, started by ``make test``
+in .ci/run on a clean clone.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -254,100 +261,100 @@ The run named CI is ``signoff run signoff/esd_pad.toml``, started by
      - Status
    * - protect_tt, rail peak over the PS, ND and VDD-to-VSS zaps
      - at most 7 V
-     - 2.19 V
+     - 2.20 V
      - typical
-     - extracted
+     - mixed
      - CI
      - met
    * - protect, the same at every corner
      - at most 7 V
-     - 2.32 V
+     - 2.34 V
      - slow_cold
-     - extracted
+     - mixed
      - CI
      - met
    * - pad_cap, 100 MHz over 0 V to VDD
      - at most 600 fF
-     - 592.2 fF
+     - 559.3 fF
      - slow_cold
      - extracted
      - CI
      - met
    * - pad_cap_flatness, deviation from the mean
      - at most 10%
-     - 6.03%
+     - 6.14%
      - fast_hot
      - extracted
      - CI
      - met
    * - ps_peak, PS pad to VSS at 2 kV
      - at most 7 V
-     - 8.26 V
+     - 8.57 V
      - slow_cold
-     - extracted
+     - mixed
      - CI
-     - not met (7.81 V typical, 7.55 V fast_hot)
+     - out of reach (7.92 V typical, 7.55 V fast_hot)
    * - nd_peak, ND VDD to pad at 2 kV
      - at most 7 V
-     - 8.36 V
+     - 8.68 V
      - slow_cold
-     - extracted
+     - mixed
      - CI
-     - not met (8.07 V typical, 7.84 V fast_hot)
+     - out of reach (8.22 V typical, 7.88 V fast_hot)
    * - nclamp_on, clamp_n gate above threshold after the edge
      - at least 500 ns
      - 620 ns
      - fast_hot
-     - extracted, 10 mismatch samples
+     - mixed, 10 mismatch samples
      - CI
      - met
    * - pclamp_on, clamp_p gate above threshold after the edge
      - at least 500 ns
-     - 761 ns
+     - 762 ns
      - slow_cold
-     - extracted, 10 mismatch samples
+     - mixed, 10 mismatch samples
      - CI
      - met
    * - ramp_current, 0.1 ms supply ramp
      - at most 100 uA
      - 1.55 uA
      - fast_hot
-     - extracted, 10 mismatch samples
+     - mixed, 10 mismatch samples
      - CI
      - met
    * - supply_leakage, 3.3 V, 27 C
      - at most 2 uA
      - 0.0065 uA
      - typical
-     - extracted
+     - mixed
      - CI
      - met
    * - pad_leakage, 0 V to VDD at 85 C
      - at most 20 nA
-     - 12.0 nA
+     - 11.6 nA
      - fast_hot
      - extracted
      - CI
      - met
    * - hd2, 1 MHz, 2 Vpp from 1 kOhm (stretch)
      - below -70 dBc
-     - -91.5 dBc
+     - -92.0 dBc
      - fast_hot
-     - extracted
+     - mixed
      - CI
      - met
    * - hd3, the same (stretch)
      - below -70 dBc
-     - -101.1 dBc
+     - -101.4 dBc
      - fast_hot
-     - extracted
+     - mixed
      - CI
      - met
    * - model_agreement, PS peak of the model against the transistors
      - at most 10%
-     - 0.22%
+     - 0.15%
      - fast_hot
-     - model against extracted
+     - model against mixed
      - CI
      - met
 
@@ -366,65 +373,72 @@ The project adds the rows below to its own configurations.
      - Status
    * - model_cap, largest pad capacitance of the model through its signal path
      - at most 600 fF
-     - 591.1 fF
+     - 558.2 fF
      - slow_cold
      - model
      - CI
      - met
    * - release, hot plug to both gates released and VDD within 1%
      - at most 30 us
-     - 11.64 us
+     - 11.55 us
      - slow_cold
-     - extracted
+     - mixed
      - CI
      - met
    * - pad_cap_slow_hot, slow transistors at 85 C
      - at most 600 fF
-     - 599.8 fF
+     - 566.6 fF
      - slow_cold, 85 C
      - extracted
      - CI
-     - met, 0.2 fF to spare
+     - met
    * - ps_pad, PS zap, pad to VSS
      - 8.19, 8.67, 7.92, 8.84 V
-     - 7.81, 8.26, 7.55, 8.42 V
+     - 7.92, 8.57, 7.55, 8.73 V
      - each corner
-     - extracted
+     - mixed
      - CI
      - met
    * - ns_pad, NS zap, VSS to pad
      - 6.22, 6.45, 6.04, 6.60 V
-     - 5.92, 6.15, 5.76, 6.29 V
+     - 6.05, 6.42, 5.79, 6.57 V
      - each corner
-     - extracted
+     - mixed
      - CI
      - met
    * - pd_pad, PD zap, pad to VDD
      - 5.94, 6.34, 5.74, 6.45 V
-     - 5.66, 6.05, 5.47, 6.14 V
+     - 5.75, 6.31, 5.46, 6.42 V
      - each corner
-     - extracted
+     - mixed
      - CI
      - met
    * - nd_pad, ND zap, VDD to pad
      - 8.47, 8.77, 8.22, 8.99 V
-     - 8.07, 8.36, 7.84, 8.57 V
+     - 8.22, 8.68, 7.88, 8.89 V
      - each corner
-     - extracted
+     - mixed
      - CI
      - met
    * - pad_cap of the drawn pad_devices alone (pad_devices.toml)
      - at most 600 fF
-     - 592.2 fF
+     - 559.3 fF
      - slow_cold
      - extracted
+     - CI
+     - met, DRC and LVS clean
+   * - pad_cap on the high-capacitance extraction (pad_devices_hc.toml)
+     - at most 600 fF
+     - 597.6 fF
+     - slow_hot (ss, 3.0 V, 85 C)
+     - high C
      - CI
      - met, DRC and LVS clean
    * - clamp_n_drop, 0.67 A with the gate on the drain (clamp_n.toml)
      - at most 3 V
      - 1.82 V
      - slow_cold
-     - extracted
+     - extracted clamp_n
      - CI
      - met, DRC and LVS clean
 
@@ -452,7 +466,7 @@ series with every drain junction, and within 600 fF of pad capacitance the
 pad devices cannot be made wide enough (doc/design_notes.rst, section 10,
 three recorded attempts). The table gives the highest HBM level whose pad
 voltage still holds 7 V at each corner, beside the 2 kV figures (``make
-hbm-sweep``, transistors, both cells extracted).
+hbm-sweep``, pad_devices and clamp_n extracted, the rest from schematics).
 
 .. list-table:: Highest HBM level holding 7 V, and the peak at 2 kV
    :header-rows: 1
@@ -464,15 +478,15 @@ hbm-sweep``, transistors, both cells extracted).
      - fast_hot
      - Peak at 2 kV (typical, slow_cold, fast_hot)
    * - PS, pad to VSS
-     - 1710 V
-     - 1593 V
+     - 1671 V
+     - 1515 V
      - 1788 V
-     - 7.81, 8.26, 7.55 V
+     - 7.92, 8.57, 7.55 V
    * - ND, VDD to pad
-     - 1640 V
-     - 1562 V
-     - 1710 V
-     - 8.07, 8.36, 7.84 V
+     - 1601 V
+     - 1484 V
+     - 1694 V
+     - 8.22, 8.68, 7.88 V
 
 The first plot below shows the PS zap at typical (pad, rail and both clamp
 gates, transistors and model), and the second the peak pad voltage against
@@ -485,10 +499,53 @@ HBM level at the three corners (``make plots``).
 6. Pad capacitance
 ==================
 
+The pad capacitance is the junctions and overlaps of the pad devices plus
+the wiring of the drawn cell from PAD to VDD and VSS. The table gives its
+largest value over 0 V to VDD on three extractions of the same drawing: the
+nominal one that the sign-off makes, Magic's extraction in the kit's
+high-capacitance style, and the nominal wiring scaled by 1.23, the largest
+ratio of maximum to target metal capacitance in the kit's process
+specification (section 2.17). Only the first two are held to 600 fF by rows.
+The third is a bound, because no wafer puts every metal at its maximum at
+once.
+
+.. list-table:: Largest pad capacitance at 100 MHz, extracted
+   :header-rows: 1
+   :widths: 34 12 12 12 14 16
+
+   * - Extraction
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_hot
+     - Run
+   * - nominal (pad_devices.toml, pad_cap_slow_hot)
+     - 553.6 fF
+     - 559.3 fF
+     - 548.4 fF
+     - 566.6 fF
+     - CI
+   * - high capacitance, ngspice(hrhc) (pad_devices_hc.toml)
+     - 584.6 fF
+     - 590.3 fF
+     - 579.4 fF
+     - 597.6 fF
+     - CI
+   * - nominal wiring times 1.23
+     - 610.9 fF
+     - 616.6 fF
+     - 605.6 fF
+     - 623.9 fF
+     - ``make cap-max``
+
+The slow_hot corner is ss, 3.0 V and 85 C with wcs passives, where the
+junctions are largest. The wiring is 249.0 fF of the pad capacitance on the
+nominal extraction and 280.0 fF on the high-capacitance one.
+
 The plot below gives the pad capacitance at 100 MHz against pad bias at the
-three corners (transistors, both cells extracted), with the model's curves
-(``make plots``). The capacitance falls from 0 V to about two thirds of VDD
-and rises again as the PMOS junction takes over.
+three corners (nominal extraction), with the model's curves (``make
+plots``). The capacitance falls from 0 V to about two thirds of VDD and
+rises again as the PMOS junction takes over.
 
 .. image:: plots/cap_vs_v.png
 
@@ -598,34 +655,33 @@ agreement at each corner is given below.
      - cap_max_ff, model
      - cap_max_ff, extracted
    * - typical
-     - 7.807 V
-     - 7.820 V
-     - 0.17%
-     - 584.8 fF
-     - 586.3 fF
+     - 7.916 V
+     - 7.926 V
+     - 0.13%
+     - 552.1 fF
+     - 553.6 fF
    * - slow_cold
-     - 8.260 V
-     - 8.266 V
+     - 8.567 V
+     - 8.573 V
      - 0.08%
-     - 591.1 fF
-     - 592.2 fF
+     - 558.2 fF
+     - 559.3 fF
    * - fast_hot
      - 7.550 V
-     - 7.566 V
-     - 0.22%
-     - 578.9 fF
-     - 580.9 fF
+     - 7.562 V
+     - 0.15%
+     - 546.5 fF
+     - 548.4 fF
 
-Both peaks fall at 16.5 ns to 16.6 ns. The model's capacitance is read
+Both peaks fall at 16.5 ns to 16.8 ns. The model's capacitance is read
 through its own signal path, by the charge of a 20 mV step about each bias
 from 0 V to VDD through 100 Ohm, and the extracted figure is that of the
 padcap bench. The model's peak against HBM level at typical is within 0.1 V of
 the transistor record at every level from 250 V to 2 kV
 (doc/plots/peak_vs_level.png, ``make plots``). The planted fault
 wide_pad_devices, both pad devices drawn three times too wide, raises the
-model's cap_max_ff to 1625 fF at typical (``signoff sim signoff/esd_pad.toml
-model --corner typical`` on a copy with its patch applied) and fails
-model_cap in CI.
+model's cap_max_ff to 1566.5 fF to 1601.8 fF over the three corners and
+fails model_cap in CI.
 
 The model leaves out the turn-on of the clamp gates, the capacitance of the
 rails, and the snapback or breakdown of any device, none of which sets the
@@ -634,26 +690,35 @@ PS peak of this design. It is not a model of CDM or of a powered zap.
 8. Not met and not built
 ========================
 
-ps_peak and nd_peak are not met. At 2 kV the pad reaches 8.26 V in the PS
-zap and 8.36 V in the ND zap at slow_cold (transistors, both cells
-extracted, CI), against 7 V. Three recorded attempts on the drawn form
-(doc/design_notes.rst, section 10) show that 7 V needs about 0.75 pF of
-extracted pad capacitance, above the 600 fF of pad_cap, so both rows are
-recorded as out of reach in signoff/esd_pad.limits.toml. They stay open in
-signoff/pending with these figures, and the pad holds 7 V up to the HBM levels
-of section 5.
+ps_peak and nd_peak are not met. At 2 kV the pad reaches 8.57 V in the PS
+zap and 8.68 V in the ND zap at slow_cold (mixed, CI), against 7 V. Three
+recorded attempts on the drawn form (doc/design_notes.rst, section 10) show
+that 7 V needs about 0.75 pF of extracted pad capacitance, above the 600 fF
+of pad_cap, so both rows are recorded as out of reach in
+signoff/esd_pad.limits.toml. The best figures of those attempts were 8.26 V
+and 8.36 V. The present ones are higher, because the path resistors now take
+the high-end metal at slow_cold and the pad devices gave up two fingers each
+for the margin on the high-capacitance extraction. Both rows stay open in
+signoff/pending, and the pad holds 7 V up to the HBM levels of section 5.
 
 The items below are not built or not covered.
 
 * A CDM bench of the pad is not built, so no CDM figure is given.
 * A second pad for a negative-swing input is not built.
 * clamp_p, trigger_n and trigger_p are simulated as schematics. Only
-  pad_devices and clamp_n are drawn.
+  pad_devices and clamp_n are drawn, and clamp_p's metal resistance is an
+  estimate from clamp_n's plan.
 * The clamp_n_drop row of clamp_n.toml leaves out the 60 mV of drawn metal
   resistance that rail_clamp.spice carries.
-* pad_cap_slow_hot is met with 0.2 fF to spare.
+* The model's agreement is judged on the PS peak alone, within 10%. Rows on
+  its PS and ND peak errors and its PS waveform are not built.
+* The pad capacitance with every metal at its specified maximum (623.9 fF at
+  slow_hot, section 6) is recorded and not held.
+* The rail clamps fire on supply ramps faster than 25 us, and a hot plug is
+  not rated (section 3.1).
 * Ratings beyond the operating range of section 3 are not characterised.
 * The model does not cover the clamp gate turn-on, the rail capacitance, CDM
   or a powered zap (section 7).
 
-Every open item is listed in signoff/pending, which .ci/run prints.
+The open rows and the parts not built are listed in signoff/pending, which
+.ci/run prints.

@@ -183,11 +183,16 @@ back into the zap bench, where the supply that it plugs is {vdd}.
 
 The pad_drop and hbm_sweep records run outside CI from ``make records``.
 records/sweeps.toml includes the sign-off configuration, so they simulate
-both drawn cells extracted, at the locked corners.
+pad_devices and clamp_n extracted and the other cells from their schematics,
+at the locked corners with the path resistors at each corner's metal. The
+figures below are those of the present drawing (MN_PAD 52 and MP_PAD 58
+fingers, note 19), and those of the drawing of note 10 (54 and 60 fingers,
+nominal metal at every corner) are kept beside them.
 
-The pad drop at 1.33 A is forced by a DC current source through the pad cell
-alone (``make pad-drop``, extracted pad_devices). The first form's figures
-(one instance with ng fingers, 640 um and 480 um) are kept beside them.
+The pad drop at 1.33 A is forced by a DC current source through the drawn
+pad devices alone, without the path resistors (``make pad-drop``, extracted
+pad_devices). The first form's figures (one instance with ng fingers,
+640 um and 480 um) are kept as well.
 
 .. list-table:: Pad device drop at 1.33 A
    :header-rows: 1
@@ -196,11 +201,19 @@ alone (``make pad-drop``, extracted pad_devices). The first form's figures
      - typical
      - slow_cold
      - fast_hot
-   * - MP_PAD 600 um, PAD to VDD (PS), extracted
+   * - MP_PAD 580 um, PAD to VDD (PS), extracted
+     - 5.92 V
+     - 6.39 V
+     - 5.69 V
+   * - MN_PAD 520 um, VSS to PAD (ND), extracted
+     - 6.27 V
+     - 6.51 V
+     - 6.08 V
+   * - MP_PAD 600 um, drawing of note 10, extracted
      - 5.76 V
      - 6.21 V
      - 5.55 V
-   * - MN_PAD 540 um, VSS to PAD (ND), extracted
+   * - MN_PAD 540 um, drawing of note 10, extracted
      - 6.08 V
      - 6.32 V
      - 5.90 V
@@ -214,11 +227,11 @@ alone (``make pad-drop``, extracted pad_devices). The first form's figures
      - 8.24 V
 
 The highest HBM level whose on-die peak holds 7 V is given below
-(``make hbm-sweep``, both cells extracted, 250 V steps and then a bisection
-to 10 V). The first form's levels were 687 V, 538 V and 765 V (PS) and
-882 V, 827 V and 929 V (ND).
+(``make hbm-sweep``, 250 V steps and then a bisection to 10 V). The first
+form's levels were 687 V, 538 V and 765 V (PS) and 882 V, 827 V and 929 V
+(ND).
 
-.. list-table:: Highest HBM level holding 7 V, extracted
+.. list-table:: Highest HBM level holding 7 V, pad_devices and clamp_n extracted
    :header-rows: 1
 
    * - Mode
@@ -226,10 +239,18 @@ to 10 V). The first form's levels were 687 V, 538 V and 765 V (PS) and
      - slow_cold
      - fast_hot
    * - PS
+     - 1671 V
+     - 1515 V
+     - 1788 V
+   * - ND
+     - 1601 V
+     - 1484 V
+     - 1694 V
+   * - PS, drawing of note 10
      - 1710 V
      - 1593 V
      - 1788 V
-   * - ND
+   * - ND, drawing of note 10
      - 1640 V
      - 1562 V
      - 1710 V
@@ -451,15 +472,18 @@ slow_cold --at temp=85``).
 
 ``make crossings`` runs every bench of the sign-off configuration, and
 clamp_drop of clamp_n's, once with nominal devices at each crossing of the
-specification's ranges that the locked corners leave out, with both cells
-extracted (records/crossings.toml, ``records/crossings.sh``). The corners are
-slow_hot (ss, 3.0 V, 85 C, wcs passives), fast_hot_low (ff, 3.0 V, 85 C, bcs),
-slow_cold_bcs (ss, 3.0 V, -40 C, bcs), fast_hot_wcs (ff, 3.6 V, 85 C, wcs) and
-fast_cold (ff, 3.6 V, -40 C, bcs). Rows with their own temperature (pad
-leakage at 85 C) keep it. The worst figure of each row over the five is
-given below.
+specification's ranges that the locked corners leave out
+(records/crossings.toml, ``records/crossings.sh``), with pad_devices and
+clamp_n extracted and the other cells from their schematics. The corners are
+slow_hot (ss, 3.0 V, 85 C, wcs passives), fast_hot_low (ff, 3.0 V, 85 C,
+bcs), slow_cold_bcs (ss, 3.0 V, -40 C, bcs), fast_hot_wcs (ff, 3.6 V, 85 C,
+wcs) and fast_cold (ff, 3.6 V, -40 C, bcs). The metal of the path resistors
+follows the passives, high-end with wcs and low-end with bcs. Rows with their
+own temperature (pad leakage at 85 C) keep it, and the zap and padcap benches
+also run each crossing at 85 C for the slow-hot rows. The worst figure of
+each row over the five, on the present drawing (note 19), is given below.
 
-.. list-table:: Worst figure over the crossings, extracted
+.. list-table:: Worst figure over the crossings, pad_devices and clamp_n extracted
    :header-rows: 1
 
    * - Row
@@ -472,57 +496,78 @@ given below.
      - slow_cold_bcs at 85 C
    * - pad_cap
      - at most 600 fF
-     - 599.8 fF
+     - 566.6 fF
      - slow_hot
    * - pad_cap_flatness
      - at most 10%
-     - 6.03%
+     - 6.14%
      - fast_hot_wcs
    * - ps_peak
      - at most 7 V
-     - 8.42 V
+     - 8.73 V
      - slow_hot
    * - nd_peak
      - at most 7 V
-     - 8.57 V
+     - 8.89 V
      - slow_hot
    * - nclamp_on
      - at least 500 ns
-     - 622 ns
+     - 623 ns
      - fast_hot_low
    * - pclamp_on
      - at least 500 ns
-     - 762 ns
+     - 763 ns
      - fast_hot_wcs
    * - ramp_current
      - at most 100 uA
-     - 2.28 uA
+     - 2.30 uA
      - fast_hot_wcs
    * - pad_leakage, 85 C
      - at most 20 nA
-     - 12.0 nA
-     - fast_hot_wcs, fast_cold
+     - 11.6 nA
+     - fast_hot_wcs
    * - hd2, hd3 (stretch)
      - at most -70 dBc
-     - -90.5 dBc, -101.1 dBc
+     - -90.8 dBc, -101.4 dBc
      - fast_cold, fast_hot_wcs
    * - release
      - at most 30 us
-     - 12.66 us
+     - 12.49 us
      - fast_hot_wcs
+   * - model_agreement
+     - at most 10%
+     - 0.17%
+     - fast_hot_wcs
+   * - model_cap
+     - at most 600 fF
+     - 564.6 fF
+     - slow_hot
    * - clamp_n_drop
      - at most 3 V
      - 1.99 V
      - slow_hot
 
 Every row holds at the crossings except ps_peak and nd_peak, which are open
-at the locked corners too. The highest PS and ND pad voltages come with slow
-transistors at 85 C, and are held by the slow_hot pad voltage rows of note 12.
-The pad capacitance is also highest there, 599.8 fF against the 600 fF limit,
-because the junctions and overlaps grow with temperature. It holds by 0.2 fF,
-so that case is kept as the row pad_cap_slow_hot (padcap at slow_cold with
-85 C). The supply leakage row is stated at typical only, and the crossings
-gave at most 0.76 uA (fast_hot_wcs).
+at the locked corners too. The highest PS, NS, PD and ND pad voltages come
+with slow transistors at 85 C (8.73, 6.57, 6.42 and 8.89 V), the same case
+as the slow_hot rows of note 12, which hold them. The pad capacitance is
+also highest there, and that case is the row pad_cap_slow_hot and a corner of
+pad_devices_hc.toml. The supply leakage row is stated at typical only, and
+the crossings gave at most 0.76 uA (fast_hot_wcs). The crossing runs of the
+pad voltage rows of the locked corners are not meaningful, since each row
+holds the figure recorded at its own corner, and the record prints them as
+missed.
+
+The first crossing run of the model bench, which was added after the
+crossings of the earlier drawing, stopped at slow_cold_bcs twice. Its PS
+current ramp stopped at 0.85 ns with "timestep too small" at the clamp_n
+source node, and with the step capped at 50 ps in place of 0.2 ns (about 30 s
+more a corner) it ran at every locked corner and crossing. The fit then
+found no off-state law, because the pad leakage of slow devices at -40 C is
+-0.17 pA to -0.21 pA over the whole sweep, the conductances of ngspice
+itself, with no zero crossing. A leakage no larger than the fit's 1 pA floor
+is now taken as none, which tests/fit/run checks with that table, and a
+one-signed leakage 30 times larger is still refused.
 
 14. HD convergence
 ==================
@@ -713,11 +758,12 @@ vias.
 
 Both detectors respond to the rise rate of VDD, not to its level, so a fast
 power-up turns the clamps on as an ESD event does. The 0.1 ms ramp of
-ramp_current draws about 1 uA, but a 10 us ramp draws 1.85 A at slow_cold and
+ramp_current draws about 1 uA, but a 10 us ramp draws 1.73 A at slow_cold and
 a hot plug holds both clamps on for several microseconds. The figures below
 come from ``make supply-ramp`` (benches/records/supply_ramp.sp, run through
 records/sweeps.toml at the three locked corners), with pad_devices and clamp_n
-extracted, the rest from schematics. Each ramp runs from 0 V to VDD through
+extracted, the rest from schematics, on the present drawing with the path
+resistors at each corner's metal. Each ramp runs from 0 V to VDD through
 the package pin of the HBM fixture, and the pad is held at 0 V through
 1 kOhm, as in the ramp bench.
 
@@ -738,39 +784,39 @@ current of each ramp time is given below.
      - slow_cold
      - fast_hot
    * - 2 us
-     - 2.88 A
-     - 2.39 A
-     - 3.33 A
+     - 2.80 A
+     - 2.29 A
+     - 3.28 A
    * - 5 us
-     - 2.73 A
+     - 2.65 A
+     - 2.28 A
      - 2.38 A
-     - 2.43 A
    * - 10 us
-     - 1.04 A
-     - 1.85 A
+     - 1.02 A
+     - 1.73 A
      - 265 mA
    * - 15 us
      - 188 mA
-     - 497 mA
-     - 59.4 mA
+     - 492 mA
+     - 59.8 mA
    * - 20 us
-     - 68.7 mA
-     - 207 mA
-     - 16.4 mA
+     - 68.8 mA
+     - 204 mA
+     - 16.5 mA
    * - 25 us
-     - 72.3 uA
+     - 72.4 uA
      - 472 uA
-     - 256 uA
+     - 253 uA
    * - 30 us
-     - 9.36 uA
+     - 9.39 uA
      - 27.0 uA
-     - 11.2 uA
+     - 11.3 uA
    * - 50 us
-     - 1.80 uA
-     - 2.07 uA
-     - 2.76 uA
+     - 1.82 uA
+     - 2.08 uA
+     - 2.78 uA
    * - 100 us
-     - 0.89 uA
+     - 0.90 uA
      - 1.05 uA
      - 1.54 uA
 
@@ -784,45 +830,45 @@ The peak clamp current of the same runs is given below.
      - slow_cold
      - fast_hot
    * - 2 us
-     - 2.88 A
-     - 2.39 A
-     - 3.33 A
+     - 2.80 A
+     - 2.29 A
+     - 3.28 A
    * - 5 us
-     - 2.73 A
-     - 2.38 A
-     - 2.42 A
+     - 2.65 A
+     - 2.28 A
+     - 2.37 A
    * - 10 us
-     - 1.03 A
-     - 1.85 A
-     - 264 mA
+     - 1.01 A
+     - 1.73 A
+     - 265 mA
    * - 15 us
      - 188 mA
-     - 496 mA
-     - 59.4 mA
+     - 492 mA
+     - 59.7 mA
    * - 20 us
-     - 68.7 mA
-     - 207 mA
-     - 16.4 mA
+     - 68.8 mA
+     - 204 mA
+     - 16.5 mA
    * - 25 us
-     - 7.16 uA
+     - 7.20 uA
      - 109 uA
-     - 248 uA
+     - 246 uA
    * - 30 us
-     - 1.88 uA
-     - 1.71 uA
-     - 7.10 uA
+     - 1.87 uA
+     - 1.70 uA
+     - 7.12 uA
    * - 50 us
      - 1.12 uA
      - 1.02 uA
-     - 1.86 uA
+     - 1.85 uA
    * - 100 us
-     - 0.49 uA
+     - 0.50 uA
      - 0.45 uA
      - 1.10 uA
 
 The fastest ramp of the set that draws at most 1 mA of supply current, with
 every slower ramp of the set doing the same, is 25 us at every corner. The
-20 us ramp still draws 16.4 mA (fast_hot) to 207 mA (slow_cold), so the
+20 us ramp still draws 16.5 mA (fast_hot) to 204 mA (slow_cold), so the
 firing ramp lies between 20 us and 25 us. slow_cold, with the longest RC,
 draws the most from 10 us to 20 us, and fast_hot, with the shortest, the
 least there and the most at 2 us.
@@ -841,23 +887,23 @@ through that level, and the charge is the clamp current integrated over the
      - slow_cold
      - fast_hot
    * - Peak supply current
-     - 2.54 A
-     - 2.11 A
-     - 2.97 A
+     - 2.48 A
+     - 2.03 A
+     - 2.94 A
    * - Peak clamp current
-     - 2.54 A
-     - 2.11 A
-     - 2.97 A
+     - 2.48 A
+     - 2.03 A
+     - 2.94 A
    * - Time above 10% of the peak
-     - 6.95 us
-     - 9.49 us
-     - 4.73 us
+     - 6.87 us
+     - 9.35 us
+     - 4.69 us
    * - Charge through the clamps
-     - 12.8 uC
-     - 15.1 uC
-     - 9.93 uC
+     - 12.4 uC
+     - 14.3 uC
+     - 9.73 uC
 
-The charge is 50 to 75 times the 0.2 uC of a 2 kV zap. At every corner the
+The charge is 50 to 70 times the 0.2 uC of a 2 kV zap. At every corner the
 supply and clamp currents fell below 10% of their peaks before the end of
 the run. The clamp and bus metal has not been checked against this current
 and duration.

@@ -39,7 +39,7 @@ ZAP_WINDOW_NS = 100
 CUT_LAYERS = {"Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"}
 
 MODEL_RUN = "signoff sim signoff/esd_pad.toml model"
-EXTRACTED = "transistors with pad_devices and clamp_n extracted"
+EXTRACTED = "transistors, pad_devices and clamp_n extracted, the rest from schematics"
 
 
 class InputError(Exception):

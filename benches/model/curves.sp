@@ -29,7 +29,10 @@ set wr_singlescale
 set wr_vecnames
 save pad_ps xps.vdd_pad vdd_ps vss_ps pad_nd xnd.vss_pad vdd_nd vss_nd
 +    vps_sense#branch vnd_sense#branch
-tran 0.2n 20n 0 0.2n uic
+* The step is capped at 50 ps. With a 0.2 ns cap the PS ramp stopped at
+* 0.85 ns with "timestep too small" at the clamp_n source node, at slow
+* transistors with bcs passives and low-end metal.
+tran 0.2n 20n 0 0.05n uic
 
 * drops along each path
 let ps_i        = i(vps_sense)

@@ -176,6 +176,12 @@ def fit_leak(pad_v, pad_a, vdd, thermal):
         count = round((high - low) / step)
         return [low + index * step for index in range(count + 1)]
 
+    # Cold slow devices leak less than the floor, where the DC sweep reads
+    # ngspice's own conductances and need not cross zero, so no off-state
+    # law fits. The model then takes no leakage.
+    if max(abs(a) for a in pad_a) <= LEAK_RMS_FLOOR:
+        return rms(pad_a), 0.0, 0.0, 0.0, 0.0
+
     best = search(grid(0.0, LEAK_SLOPE_MAX, LEAK_SLOPE_COARSE),
                   grid(0.0, LEAK_SLOPE_MAX, LEAK_SLOPE_COARSE), None)
     if best is None:

@@ -11,10 +11,11 @@ HBM current is taken between the rails by two RC-triggered clamps placed off
 the pad, an NMOS clamp driven by an R-over-C detector and a PMOS clamp driven
 by a C-over-R detector, each through one inverter. The target is at most
 0.6 pF of extracted pad capacitance with 2 kV HBM. The pad devices with their
-bond pad and the NMOS clamp array are drawn in Magic Tcl, and every row is
-judged with both cells extracted. A timed SystemVerilog model of the pad
-(model/esd_pad_model.sv) serves the chip's simulations, and doc/datasheet.rst
-is the datasheet, with its plots in doc/plots/.
+bond pad, guard rings and collector rings, and the NMOS clamp array, are
+drawn in Magic Tcl. Every row is judged with both drawn cells extracted and
+the other cells from their schematics. A timed SystemVerilog model of the
+pad (model/esd_pad_model.sv) serves the chip's simulations, and
+doc/datasheet.rst is the datasheet, with its plots in doc/plots/.
 
 ## 1. Block diagram
 
@@ -35,93 +36,103 @@ and LVS, and the other three are simulated as schematics.
 
 | Cell | Source | Ports | Content |
 |---|---|---|---|
-| pad_devices | xschem/pad_devices.sch, layout/pad_devices.tcl | PAD VDD VSS | bond pad (80 um, 66 um opening), MN_PAD 540 um (54 x 10 um, L 0.45 um), MP_PAD 600 um (60 x 10 um, L 0.4 um), one instance a finger with the drawn junctions, 13,175 um2 |
+| pad_devices | xschem/pad_devices.sch, layout/pad_devices.tcl | PAD VDD VSS | bond pad (TopMetal2, 80 um, 66 um opening), MN_PAD 520 um (52 x 10 um, L 0.45 um), MP_PAD 580 um (58 x 10 um, L 0.4 um), one instance a finger with the drawn junctions, a guard ring and a collector ring round each device, 17,048 um2 |
 | clamp_n | xschem/clamp_n.sch, layout/clamp_n.tcl | VDD VSS GATE | 20 units of sg13_hv_nmos 200 um, L 0.45 um (4000 um), gate strap fed from the middle, 5,847 um2 |
 | clamp_p | xschem/clamp_p.sch | VDD VSS GATE | 120 units of sg13_hv_pmos 200 um, L 0.4 um (24000 um) |
 | trigger_n | xschem/trigger_n.sch | VDD VSS GATE | rhigh 1 MOhm from VDD, cap_cmim 3.7 pF to VSS, inverter 240 um / 80 um |
 | trigger_p | xschem/trigger_p.sch | VDD VSS GATE | cap_cmim 3.1 pF from VDD, rhigh 1 MOhm to VSS, inverter 160 um / 480 um |
-| esd_pad | spice/esd_pad.spice | PAD VDD VSS | pad_devices with the resistance of its drawn HBM paths |
-| rail_clamp | spice/rail_clamp.spice | VDD VSS | both detectors and clamps, the drawn clamp_n metal resistance, and the estimated gate and bus routes between cells |
+| esd_pad | spice/esd_pad.spice | PAD VDD VSS | pad_devices with the resistance of its drawn HBM paths at the corner's metal |
+| rail_clamp | spice/rail_clamp.spice | VDD VSS | both detectors and clamps, the drawn clamp_n metal resistance, the estimated clamp_p metal resistance, and the estimated gate and bus routes between cells |
 
 ## 2. Results
 
 The table gives the worst figure of each row of the specification over the
-three corners (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C, wcs
-passives; fast_hot: ff, 3.6 V, 85 C, bcs passives), with 10 mismatch samples
-at each corner where the row asks for them. Every figure comes from the
-extracted layout of pad_devices and clamp_n (capacitance extraction, with the
-drawn metal resistance kept in the SPICE levels above) together with the
-schematics of clamp_p, trigger_n and trigger_p. The run named "CI" is
-`signoff run signoff/esd_pad.toml`, started by `make test` in .ci/run on a
-clean clone. The SystemVerilog model is judged against the transistors in
-the same run (section 4).
+three corners (typical: tt, 3.3 V, 27 C, nominal metal; slow_cold: ss, 3.0 V,
+-40 C, wcs passives, high-end metal resistance; fast_hot: ff, 3.6 V, 85 C,
+bcs passives, low-end metal resistance), with 10 mismatch samples at each
+corner where the row asks for them. The Source column says what was
+simulated:
+
+* extracted: the bench holds the pad cell alone, with pad_devices extracted
+  (capacitance extraction, the drawn metal resistance kept in
+  esd_pad.spice).
+* mixed: pad_devices and clamp_n extracted, clamp_p, trigger_n and trigger_p
+  from their schematics, with the estimated loads of rail_clamp.spice.
+* high C: pad_devices extracted in the kit's high-capacitance style
+  (ngspice(hrhc)).
+* model: the SystemVerilog model, with parameters fitted from mixed runs.
+
+The sign-off report calls a row met "on the schematic" when any cell of its
+run comes from a schematic, so every mixed row reads that way there. The run
+named CI is `signoff run` of each configuration, started by `make test` in
+.ci/run on a clean clone.
 
 | Row | Limit | Worst figure | At | Run | Source | Status |
 |---|---|---|---|---|---|---|
-| protect_tt, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.19 V | typical | CI | extracted | met |
-| protect, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.32 V | slow_cold | CI | extracted | met |
-| pad_cap, 100 MHz, 0 V to VDD | at most 600 fF | 592.2 fF | slow_cold | CI | extracted | met |
-| pad_cap_flatness | at most 10% | 6.03% | fast_hot | CI | extracted | met |
-| ps_peak, PS pad to VSS at 2 kV | at most 7 V | 8.26 V | slow_cold | CI | extracted | open (7.81 V typical) |
-| nd_peak, ND VDD to pad at 2 kV | at most 7 V | 8.36 V | slow_cold | CI | extracted | open (8.07 V typical) |
-| nclamp_on | at least 500 ns | 620 ns | fast_hot | CI | extracted, mismatch | met |
-| pclamp_on | at least 500 ns | 761 ns | slow_cold | CI | extracted, mismatch | met |
-| ramp_current, 0.1 ms ramp | at most 100 uA | 1.55 uA | fast_hot | CI | extracted, mismatch | met |
-| supply_leakage, 3.3 V, 27 C | at most 2 uA | 0.0065 uA | typical | CI | extracted | met |
-| pad_leakage, 85 C | at most 20 nA | 12.0 nA | fast_hot | CI | extracted | met |
-| hd2 (stretch) | at most -70 dBc | -91.5 dBc | fast_hot | CI | extracted | met |
-| hd3 (stretch) | at most -70 dBc | -101.1 dBc | fast_hot | CI | extracted | met |
-| model_agreement, model PS peak against transistors | at most 10% | 0.22% | fast_hot | CI | model against extracted | met |
+| protect_tt, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.20 V | typical | CI | mixed | met |
+| protect, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.34 V | slow_cold | CI | mixed | met |
+| pad_cap, 100 MHz, 0 V to VDD | at most 600 fF | 559.3 fF | slow_cold | CI | extracted | met |
+| pad_cap_flatness | at most 10% | 6.14% | fast_hot | CI | extracted | met |
+| ps_peak, PS pad to VSS at 2 kV | at most 7 V | 8.57 V | slow_cold | CI | mixed | out of reach (7.92 V typical, 7.55 V fast_hot) |
+| nd_peak, ND VDD to pad at 2 kV | at most 7 V | 8.68 V | slow_cold | CI | mixed | out of reach (8.22 V typical, 7.88 V fast_hot) |
+| nclamp_on | at least 500 ns | 620 ns | fast_hot | CI | mixed, mismatch | met |
+| pclamp_on | at least 500 ns | 762 ns | slow_cold | CI | mixed, mismatch | met |
+| ramp_current, 0.1 ms ramp | at most 100 uA | 1.55 uA | fast_hot | CI | mixed, mismatch | met |
+| supply_leakage, 3.3 V, 27 C | at most 2 uA | 0.0065 uA | typical | CI | mixed | met |
+| pad_leakage, 85 C | at most 20 nA | 11.6 nA | fast_hot | CI | extracted | met |
+| hd2 (stretch) | at most -70 dBc | -92.0 dBc | fast_hot | CI | mixed | met |
+| hd3 (stretch) | at most -70 dBc | -101.4 dBc | fast_hot | CI | mixed | met |
+| model_agreement, model PS peak against transistors | at most 10% | 0.15% | fast_hot | CI | model against mixed | met |
 
-The HBM rows use a source of 100 pF charged to 2 kV behind 1.5 kOhm and
-6.8 uH. Into a short it delivers 1.23 A at its peak, against the nominal
-1.33 A of 2 kV over 1.5 kOhm, with a 7.9 ns 10 to 90% rise, and falls to 1/e
-of its peak 167 ns after the start (test case hbm_source_short, run by
-`make check-measure`). The pad_drop record forces the full 1.33 A.
-
-The project's own configurations add the rows below, from the same run and
-from `signoff run` of signoff/pad_devices.toml and signoff/clamp_n.toml. The
+The project's own configurations add the rows below, from the same run. The
 pad voltage rows exist because the rail rows alone cannot see a weakened pad
 device. Each holds its mode to at most 5% above the figure recorded at its
-corner. The slow_hot column is slow_cold with the temperature raised to
-85 C, the worst crossing for the pad voltage.
+corner, and none has been recorded upward since. The slow_hot column is
+slow_cold with the temperature raised to 85 C, the worst crossing for the pad
+voltage and the pad capacitance.
 
 | Row | Limit | Worst figure | At | Run | Source | Status |
 |---|---|---|---|---|---|---|
-| model_cap, model pad capacitance through its signal path | at most 600 fF | 591.1 fF | slow_cold | CI | model | met |
-| release, hot plug to both gates released and VDD within 1% | at most 30 us | 11.64 us | slow_cold | CI | extracted | met |
-| pad_cap_slow_hot, slow transistors at 85 C | at most 600 fF | 599.8 fF | slow_cold, 85 C | CI | extracted | met, 0.2 fF to spare |
-| pad_cap of the drawn pad_devices alone | at most 600 fF | 592.2 fF | slow_cold | CI | extracted | met, DRC and LVS clean |
-| clamp_n_drop, 0.67 A, gate on drain | at most 3 V | 1.82 V | slow_cold | CI | extracted | met, DRC and LVS clean |
-| ps_pad, PS zap, pad to VSS | 8.19, 8.67, 7.92, 8.84 V | 7.81, 8.26, 7.55, 8.42 V | each corner | CI | extracted | met |
-| ns_pad, NS zap, VSS to pad | 6.22, 6.45, 6.04, 6.60 V | 5.92, 6.15, 5.76, 6.29 V | each corner | CI | extracted | met |
-| pd_pad, PD zap, pad to VDD | 5.94, 6.34, 5.74, 6.45 V | 5.66, 6.05, 5.47, 6.14 V | each corner | CI | extracted | met |
-| nd_pad, ND zap, VDD to pad | 8.47, 8.77, 8.22, 8.99 V | 8.07, 8.36, 7.84, 8.57 V | each corner | CI | extracted | met |
+| model_cap, model pad capacitance through its signal path | at most 600 fF | 558.2 fF | slow_cold | CI | model | met |
+| release, hot plug to both gates released and VDD within 1% | at most 30 us | 11.55 us | slow_cold | CI | mixed | met |
+| pad_cap_slow_hot, slow transistors at 85 C | at most 600 fF | 566.6 fF | slow_cold, 85 C | CI | extracted | met |
+| pad_cap of the drawn pad_devices alone (pad_devices.toml) | at most 600 fF | 559.3 fF | slow_cold | CI | extracted | met, DRC and LVS clean |
+| pad_cap on the high-capacitance extraction (pad_devices_hc.toml) | at most 600 fF | 597.6 fF | slow_hot (ss, 3.0 V, 85 C) | CI | high C | met, 584.6, 590.3, 579.4 fF at the locked corners |
+| clamp_n_drop, 0.67 A, gate on drain (clamp_n.toml) | at most 3 V | 1.82 V | slow_cold | CI | extracted clamp_n | met, DRC and LVS clean |
+| ps_pad, PS zap, pad to VSS | 8.19, 8.67, 7.92, 8.84 V | 7.92, 8.57, 7.55, 8.73 V | each corner | CI | mixed | met |
+| ns_pad, NS zap, VSS to pad | 6.22, 6.45, 6.04, 6.60 V | 6.05, 6.42, 5.79, 6.57 V | each corner | CI | mixed | met |
+| pd_pad, PD zap, pad to VDD | 5.94, 6.34, 5.74, 6.45 V | 5.75, 6.31, 5.46, 6.42 V | each corner | CI | mixed | met |
+| nd_pad, ND zap, VDD to pad | 8.47, 8.77, 8.22, 8.99 V | 8.22, 8.68, 7.88, 8.89 V | each corner | CI | mixed | met |
 
 Corners in the last four rows are given in the order typical, slow_cold,
 fast_hot and slow_hot. The clamp_n_drop figure leaves out the cell's drawn
-metal resistance (47 mOhm and 43 mOhm), which adds about 60 mV.
+metal resistance (47 mOhm and 43 mOhm nominal), which adds about 60 mV.
+
+The pad capacitance holds 600 fF on the kit's high-capacitance extraction
+with 2.4 fF to spare at the slow-hot crossing, and on the nominal extraction
+with 33.4 fF. With every wiring capacitor of the nominal extraction at 1.23
+times its value, the largest ratio of maximum to target in the kit's process
+specification (section 2.17), it reaches 610.9, 616.6, 605.6 and 623.9 fF at
+typical, slow_cold, fast_hot and slow_hot (`make cap-max`, extracted). That
+is a bound that no row holds. doc/design_notes.rst (sections 16 and 19) gives
+the capacitance budget and the attempts.
 
 The PS and ND peaks are set by the bulk resistance that the kit's sg13_hv
-card places in series with every drain junction. Within the 600 fF of pad
-capacitance the pad devices reach 8.26 V and 8.36 V at slow_cold, and
-doc/design_notes.rst (section 10) records the three attempts on the drawn
-form. The table below gives the highest HBM level whose peak still holds the
-7 V of ps_peak and nd_peak, beside the 2 kV figures (`make hbm-sweep`, both
-cells extracted).
+card places in series with every drain junction, and the specification's
+lock records ps_peak and nd_peak as out of reach within the 600 fF of
+pad_cap. The pad devices were narrowed by two fingers each for the margin on
+the high-capacitance extraction, and the path resistors now follow the
+corner's metal, so the present figures (8.57 V and 8.68 V at slow_cold) are
+above the best of the recorded attempts (8.26 V and 8.36 V, note 10). The
+table below gives the highest HBM level whose peak still holds the 7 V of
+ps_peak and nd_peak, beside the 2 kV figures (`make hbm-sweep`, mixed).
 
 | Mode | typical | slow_cold | fast_hot | Peak at 2 kV, worst |
 |---|---|---|---|---|
-| PS, pad to VSS | 1710 V | 1593 V | 1788 V | 8.26 V at slow_cold |
-| ND, VDD to pad | 1640 V | 1562 V | 1710 V | 8.36 V at slow_cold |
+| PS, pad to VSS | 1671 V | 1515 V | 1788 V | 8.57 V at slow_cold |
+| ND, VDD to pad | 1601 V | 1484 V | 1694 V | 8.68 V at slow_cold |
 
-The crossings that the locked corners leave out (slow and fast transistors
-at both ends of the temperature and supply ranges, and each against the other
-corner of the passives) were run once with both cells extracted (`make
-crossings`, doc/design_notes.rst, section 13). Every row holds there except
-ps_peak and nd_peak, whose worst figures are 8.42 V and 8.57 V with slow
-transistors at 85 C. The pad capacitance is also highest there, 599.8 fF,
-and that case is held by the row pad_cap_slow_hot.
+CROSSINGS_TEXT
 
 signoff/pending lists every open row and every part not built yet.
 
@@ -209,9 +220,10 @@ SIGNOFF OPEN has every failure on the pending list.
 
 ## 6. Verdict
 
-ps_peak and nd_peak are not met (8.26 V and 8.36 V at slow_cold against
-7 V), and the CDM bench and the negative-swing pad are not built, so the
-design is not signed off. signoff/pending lists these four items and nothing
-else.
+ps_peak and nd_peak are not met (8.57 V and 8.68 V at slow_cold against
+7 V, out of reach in the specification's lock), and the CDM bench, the
+negative-swing pad and the model's error rows are not built, so the design
+is not signed off. signoff/pending lists these five items and nothing else.
+pad_devices, pad_devices_hc and clamp_n end in SIGNOFF PASS.
 
 Verdict of `signoff run signoff/esd_pad.toml` in CI: SIGNOFF OPEN
