@@ -132,7 +132,14 @@ ps_peak and nd_peak, beside the 2 kV figures (`make hbm-sweep`, mixed).
 | PS, pad to VSS | 1671 V | 1515 V | 1788 V | 8.57 V at slow_cold |
 | ND, VDD to pad | 1601 V | 1484 V | 1694 V | 8.68 V at slow_cold |
 
-CROSSINGS_TEXT
+The crossings that the locked corners leave out (slow and fast transistors
+at both ends of the temperature and supply ranges, and each against the other
+corner of the passives) were run once, mixed (`make crossings`,
+doc/design_notes.rst, section 13). Every row holds there except ps_peak and
+nd_peak, whose worst figures are 8.73 V and 8.89 V with slow transistors at
+85 C. The pad capacitance and the PS, NS, PD and ND pad voltages are also
+highest there, and that case is held by pad_cap_slow_hot, the slow-hot
+corner of pad_devices_hc.toml and the slow_hot pad voltage rows.
 
 signoff/pending lists every open row and every part not built yet.
 
