@@ -8,7 +8,7 @@ esd_pad design notes
 
 Each note gives a failure met while building esd_pad, its cause and its fix.
 Notes 1 to 7 were met on the schematic with estimated wire loads, and notes 8
-to 18 on the drawn cells and the model. Every figure names its source and its
+to 20 on the drawn cells and the model. Every figure names its source and its
 run.
 
 1. Pad capacitance flatness of an equal pair
