@@ -156,9 +156,9 @@ The pad_drop record first read its MP_PAD vector after the second DC run,
 which had opened a new plot, and ngspice stopped with "no such variable".
 Each figure is now printed right after its own run.
 
-With both cells extracted (about 1,200 PSP instances, half of clamp_n's in
-the threshold fixture), one hbm_ps run took 2 min 55 s and one ramp run
-2 min 10 s, which with the 33 mismatch runs of each would have put the
+With pad_devices and clamp_n extracted (about 1,200 PSP instances, half of
+clamp_n's in the threshold fixture), one hbm_ps run took 2 min 55 s and one
+ramp run 2 min 10 s, which with the 33 mismatch runs of each would have put the
 sign-off run far past its 30 minute aim. Three changes brought them to about
 1.5 min and 20 s, with no figure moving by more than 0.2 mV or 0.1%:
 
@@ -342,12 +342,13 @@ estimates left esd_pad.spice once the cell was drawn.
 =====================================
 
 ps_peak and nd_peak hold the peak pad voltages of a 2 kV zap to 7 V. With the
-pad devices one instance a finger and both cells extracted, each attempt
+pad devices one instance a finger, pad_devices and clamp_n extracted and the
+other cells from their schematics, each attempt
 below was run as a PS and an ND zap of the hbm_ps and hbm_nd fixture ended at
 120 ns (the peak falls near 16 ns), through ``signoff sim`` at the three
 corners, with padcap at the three corners and padleak at fast_hot. That short
 deck is not kept in the project. Figures are at slow_cold, the worst corner,
-and every figure is from the extracted layout.
+with nominal metal in the path resistors.
 
 .. list-table:: Attempts on the drawn form, slow_cold
    :header-rows: 1
@@ -431,14 +432,15 @@ rule, and the comment block of layout/pad_devices.tcl gives each one.
 ============================================
 
 The pad voltage rows of note 3 were recorded on the schematic of the first
-form. They are re-recorded on the extracted layout, at 5% over each figure of
+form. They are re-recorded with pad_devices and clamp_n extracted and the
+other cells from their schematics, at 5% over each figure of
 the zap bench, rounded down, which tightens every row by about 30%. The
 crossings found the highest PS and PD pad voltages with slow transistors at
 85 C, so that case is held as well, by four rows at slow_cold with the
 temperature raised to 85 C (``signoff sim signoff/esd_pad.toml zap --corner
 slow_cold --at temp=85``).
 
-.. list-table:: Zap pad voltages, extracted
+.. list-table:: Zap pad voltages when the rows were recorded, pad_devices and clamp_n extracted
    :header-rows: 1
 
    * - Mode
@@ -575,9 +577,10 @@ one-signed leakage 30 times larger is still refused.
 The hd bench runs a 4 us transient with a 0.5 ns step at reltol 1e-4. To show
 that its figures are set by the circuit and not by the solver, ``make
 hd-check`` reruns it at typical with reltol 1e-5 and a 0.25 ns step
-(records/hd_check.toml), both cells extracted.
+(records/hd_check.toml), pad_devices and clamp_n extracted and the other
+cells from their schematics, on the drawing of note 12.
 
-.. list-table:: HD at typical, extracted
+.. list-table:: HD at typical, pad_devices and clamp_n extracted
    :header-rows: 1
 
    * - Run
