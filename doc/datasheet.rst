@@ -154,8 +154,12 @@ that the table names.
      -
      - faster ramps fire the clamps, section 3.1
 
-The three corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V,
--40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Ratings
+The three corners are typical (tt, 3.3 V, 27 C, the kit's nominal metal
+resistance), slow_cold (ss, 3.0 V, -40 C, wcs passives, high-end metal
+resistance) and fast_hot (ff, 3.6 V, 85 C, bcs passives, low-end metal
+resistance). The metal resistance is that of the path resistors in
+esd_pad.spice and rail_clamp.spice, which take the values of the kit's
+extraction rules at the corner. Ratings
 beyond this range (DC pad current, supply above 3.6 V, CDM) are not
 characterised. A pad swinging below VSS needs the negative-swing pad, which is
 not built.
