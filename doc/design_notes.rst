@@ -563,18 +563,19 @@ missed.
 The first crossing run of the model bench, which was added after the
 crossings of the earlier drawing, stopped at slow_cold_bcs twice. Its PS
 current ramp stopped at 0.85 ns with "timestep too small" at the clamp_n
-source node. With the step capped at 50 ps in place of 0.2 ns it ran at
-every locked corner and crossing, but the next CI run stopped the planted
-fault wide_pad_devices at fast_hot, 19.2 ns into the same ramp, so the fault
-was not caught. Gear kept to second order (``.option maxord=2``) with the
-50 ps cap ran the ramp at the three locked corners, the five crossings and
-the fault at all three corners, run as decks on their own, at about 10 s to
-60 s more a corner. The fit then
-found no off-state law, because the pad leakage of slow devices at -40 C is
--0.17 pA to -0.21 pA over the whole sweep, the conductances of ngspice
-itself, with no zero crossing. A leakage no larger than the fit's 1 pA floor
-is now taken as none, which tests/fit/run checks with that table, and a
-one-signed leakage 30 times larger is still refused.
+source node. A 50 ps step cap in place of 0.2 ns ran that case, but then
+stopped the planted fault wide_pad_devices at fast_hot 19.2 ns into the same
+ramp, so the fault was not caught in a CI run. Run as decks on their own, the
+ramp passed or stopped by step cap in no order (20 ps stopped both cases,
+35 ps and 70 ps ran both, and 50 ps with gear held to second order still
+stopped the fault), so the convergence of this ramp is fragile. The cap is
+now 70 ps, which ran the ramp at the three locked
+corners, the five crossings and the fault at all three corners. The fit
+then found no off-state law at slow_cold_bcs, because the pad leakage of
+slow devices at -40 C is -0.17 pA to -0.21 pA over the whole sweep, the
+conductances of ngspice itself, with no zero crossing. A leakage no larger
+than the fit's 1 pA floor is now taken as none, which tests/fit/run checks
+with that table, and a one-signed leakage 30 times larger is still refused.
 
 14. HD convergence
 ==================

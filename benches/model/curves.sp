@@ -23,20 +23,17 @@ Ind        pad_nd  nd_out  pwl(0 0 20n 1.5)
 Vnd_sense  nd_out  vdd_nd  0
 Vnd_gnd    vdd_nd  0       0
 
-* With a 0.2 ns step cap the PS ramp stopped at 0.85 ns with "timestep too
-* small" at the clamp_n source node (slow transistors, bcs passives, low-end
-* metal), and with a 50 ps cap alone the wide pad device fault stopped at
-* 19.2 ns at fast_hot.
-.option maxord=2
-
 .control
 set norefvalue
 set wr_singlescale
 set wr_vecnames
 save pad_ps xps.vdd_pad vdd_ps vss_ps pad_nd xnd.vss_pad vdd_nd vss_nd
 +    vps_sense#branch vnd_sense#branch
-* The step is capped at 50 ps, and gear is kept to second order above.
-tran 0.2n 20n 0 0.05n uic
+* The step is capped at 70 ps. With 0.2 ns the PS ramp stopped at 0.85 ns
+* with "timestep too small" at the clamp_n source node (slow transistors, bcs
+* passives, low-end metal), and with 50 ps the wide pad device fault stopped
+* at 19.2 ns at fast_hot.
+tran 0.2n 20n 0 0.07n uic
 
 * drops along each path
 let ps_i        = i(vps_sense)
