@@ -660,19 +660,19 @@ agreement at each corner is given below.
      - cap_max_ff, extracted
    * - typical
      - 7.916 V
-     - 7.926 V
-     - 0.13%
+     - 7.925 V
+     - 0.11%
      - 552.1 fF
      - 553.6 fF
    * - slow_cold
      - 8.567 V
-     - 8.573 V
-     - 0.08%
+     - 8.574 V
+     - 0.09%
      - 558.2 fF
      - 559.3 fF
    * - fast_hot
      - 7.550 V
-     - 7.562 V
+     - 7.561 V
      - 0.15%
      - 546.5 fF
      - 548.4 fF
