@@ -155,9 +155,9 @@ pad_leakage at 85 C, is printed as not judged at typical, and the last line
 gives the number of rows met, missed and not judged at typical. A missed row
 does not stop `make`, which counts it and goes on to the next bench. A bench
 that errs, leaves a figure unmeasured or prints a line that benches/summary.py
-can't read stops it. From a clean build/, `make SIM_JOBS=2` took 17 min 20 s
-on a machine with 8 cores and ended with 17 rows met, 2 missed (ps_peak and
-nd_peak) and 14 not judged at typical. `make test` is the CI check: it builds
+can't read stops it. From a clean clone, `make SIM_JOBS=2` took 15 min 0 s
+(24.5 min of CPU) on a machine with 8 cores and ended with 17 rows met, 2
+missed (ps_peak and nd_peak) and 14 not judged at typical. `make test` is the CI check: it builds
 from source, runs the tests of the bench measurements, the model fit, the
 model and the bench summary, and then `signoff run` on each configuration in
 signoff/ (esd_pad, pad_devices, pad_devices_hc and clamp_n). Before the
