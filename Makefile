@@ -265,7 +265,7 @@ cap-max: netlists layouts build/extracted/pad_devices_cmax.spice
 	@mkdir -p build/records
 	@for corner in $(CAP_CORNERS); do \
 	    log=build/records/cap-max.$$corner.log; \
-	    signoff sim records/cap_max.toml padcap --corner $$corner -j 1 \
+	    signoff sim signoff/pad_devices_hc.toml padcap -D wiring=cmax --corner $$corner -j 1 \
 	        --out build/records/cap-max.$$corner > $$log 2>&1; \
 	    [ $$? -le 1 ] || { cat $$log; exit 1; }; \
 	    grep -q "^padcap $$corner: cap_max_ff=" $$log || { cat $$log; exit 1; }; \

@@ -137,16 +137,14 @@ proc urect {device layers x1 u1 x2 u2} {
 }
 
 # via array kept 0.06 um inside its metal, so every cut has an endcap
-proc uvias {device layers x1 u1 x2 u2} {
-    set inset 0.06
-    urect $device $layers [expr {min($x1, $x2) + $inset}] [expr {min($u1, $u2) + $inset}] \
-        [expr {max($x1, $x2) - $inset}] [expr {max($u1, $u2) - $inset}]
-}
-
 proc vias {layers x1 y1 x2 y2} {
     set inset 0.06
     rect $layers [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
         [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
+}
+
+proc uvias {device layers x1 u1 x2 u2} {
+    vias $layers $x1 [to_y $device $u1] $x2 [to_y $device $u2]
 }
 
 proc bbox_of {cell layer x1 y1 x2 y2} {
@@ -642,8 +640,8 @@ foreach side {-1 1} {
 # TopMetal2 alone, as the kit's bond pad without its metal stack. A
 # TopMetal1 plate under the whole pad adds about 18 fF at PAD, and taking it
 # from under the opening alone gives back less than 1 fF, because its inner
-# edge then fringes to the substrate. The plates of the devices reach in from either
-# side, and their TopVia2 bands stay outside the opening.
+# edge then fringes to the substrate. The plates of the devices reach in
+# from either side, and their TopVia2 bands stay outside the opening.
 rect {metal7} -$pad_half -$pad_half $pad_half $pad_half
 rect {glass} -$opening_half -$opening_half $opening_half $opening_half
 
