@@ -8,7 +8,7 @@ esd_pad design notes
 
 Each note gives a failure met while building esd_pad, its cause and its fix.
 Notes 1 to 7 were met on the schematic with estimated wire loads, and notes 8
-to 20 on the drawn cells and the model. Every figure names its source and its
+to 21 on the drawn cells and the model. Every figure names its source and its
 run.
 
 1. Pad capacitance flatness of an equal pair
@@ -1020,3 +1020,18 @@ Magic takes an unknown extraction style name with a message and goes on in
 its nominal style, so a misspelt style would have given the nominal
 figures under the high-capacitance name. The Makefile requires the line
 that confirms the style in Magic's log.
+
+21. CI run
+==========
+
+.ci/run first printed its CPU time as zero. It piped the output of the shell
+builtin ``times`` into sed, and a builtin in a pipeline runs in a subshell
+that has waited for no process. ``times`` now writes to a file that is read
+afterwards, and the CI run prints 88 min of user time for 21 min of wall
+time on 8 cores.
+
+The lock records ps_peak and nd_peak as out of reach with entries of text,
+while signoff reads each out_of_reach entry as the file of a recorded
+attempt and reports "there is no file analysis". Both rows therefore stay
+open in signoff/pending, with their figures, until the lock names its
+records.
