@@ -1027,8 +1027,8 @@ that confirms the style in Magic's log.
 .ci/run first printed its CPU time as zero. It piped the output of the shell
 builtin ``times`` into sed, and a builtin in a pipeline runs in a subshell
 that has waited for no process. ``times`` now writes to a file that is read
-afterwards, and the CI run prints 88 min of user time for 21 min of wall
-time on 8 cores.
+afterwards. CI runs of this drawing on a clean clone printed 76 min to 88 min
+of user time for 18 min to 21 min of wall time on 8 cores.
 
 The lock records ps_peak and nd_peak as out of reach with entries of text,
 while signoff reads each out_of_reach entry as the file of a recorded
