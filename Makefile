@@ -16,8 +16,8 @@ CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
 .PHONY: all netlists layouts extractions benches check-measure check-fit check-model \
-        check-summary test records pad-drop hbm-sweep supply-ramp crossings hd-check cap-max \
-        plots plot-layouts plot-models clean
+        check-summary check-cpu-profile test cpu-profile records pad-drop hbm-sweep \
+        supply-ramp crossings hd-check cap-max plots plot-layouts plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
 .DELETE_ON_ERROR:
@@ -124,13 +124,33 @@ check-summary:
 check-model:
 	tests/model/run
 
-# Each configuration's wall and CPU time is printed after its verdict.
-test: netlists layouts extractions check-measure check-fit check-model check-summary
+check-cpu-profile:
+	tests/cpu_profile/run
+
+# Each configuration's wall and CPU time is printed after its verdict. The
+# sign-off of esd_pad also runs under the CPU profiler, whose profile .ci/run
+# reports.
+PROFILER := benches/cpu_profile.py
+PROFILE  := build/cpu_profile/esd_pad.profile
+PROFILED := $(PROFILER) run --out $(PROFILE) --root build/signoff/esd_pad --
+
+test: netlists layouts extractions check-measure check-fit check-model check-summary \
+      check-cpu-profile
+	@rm -f $(PROFILE)
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
+	    profiler=; \
+	    [ $$config != signoff/esd_pad.toml ] || profiler="$(PROFILED)"; \
 	    /usr/bin/time -f "time of $$config: %e s wall, %U s user, %S s system" \
-	        signoff run $$config || exit 1; \
+	        $$profiler signoff run $$config || exit 1; \
 	done
+
+# The sign-off of esd_pad under the CPU profiler, every run folder listed
+# largest first. The report is printed even when the sign-off fails.
+cpu-profile: netlists layouts
+	@rm -f $(PROFILE)
+	@$(PROFILED) signoff run signoff/esd_pad.toml; status=$$?; \
+	$(PROFILER) report $(PROFILE) && exit $$status
 
 # ------------------------------------------------------------------------------
 # Records, outside CI
