@@ -157,12 +157,13 @@ does not stop `make`, which counts it and goes on to the next bench. A bench
 that errs, leaves a figure unmeasured or prints a line that benches/summary.py
 can't read stops it. From a clean clone, `make SIM_JOBS=2` took 15 min 0 s
 (24.5 min of CPU) on a machine with 8 cores and ended with 17 rows met, 2
-missed (ps_peak and nd_peak) and 14 not judged at typical. `make test` is the CI check: it builds
-from source, runs the tests of the bench measurements, the model fit, the
-model and the bench summary, and then `signoff run` on each configuration in
-signoff/ (esd_pad, pad_devices, pad_devices_hc and clamp_n). Before the
-sign-off it extracts the pad cell a second time in the kit's
-high-capacitance style into build/extracted/ for pad_devices_hc.
+missed (ps_peak and nd_peak) and 14 not judged at typical. `make test` is
+the CI check: it builds from source, runs the tests of the bench
+measurements, the model fit, the model, the bench summary and the CPU
+profiler, and then `signoff run` on each configuration in signoff/ (esd_pad,
+pad_devices, pad_devices_hc and clamp_n). Before the sign-off it extracts
+the pad cell a second time in the kit's high-capacitance style into
+build/extracted/ for pad_devices_hc.
 
 ```
 make
@@ -180,6 +181,7 @@ The records below run outside CI, each from its make target.
 | `make cap-max` | pad capacitance with the nominal wiring scaled by 1.23, the largest ratio of maximum to target metal capacitance in the kit's process specification, at four corners | doc/design_notes.rst, section 19, and doc/datasheet.rst, section 6 |
 | `make plots` | datasheet plots of the pad capacitance, the PS zap, the peak against HBM level and both drawn cells | doc/plots/, doc/datasheet.rst |
 | `make plot-layouts` | the layout plots alone, with the ring detail of pad_devices | doc/plots/, doc/datasheet.rst |
+| `make cpu-profile` | CPU seconds of each run folder of the esd_pad sign-off, largest first, with the core count, the wall time and the total CPU time | build/cpu_profile/esd_pad.profile |
 
 `make plots` runs `make hbm-sweep` and the model bench at the three corners,
 sweeps the model's peak against HBM level at typical, installs matplotlib and
@@ -187,8 +189,20 @@ klayout from PyPI into a venv under build/plots and then runs
 plots/make_plots.py. Each plot names its run and source in a footnote, and a
 missing or unreadable input fails the target.
 
+`make cpu-profile` runs the esd_pad sign-off under benches/cpu_profile.py,
+which samples every process of the sign-off each 0.25 s and charges its CPU
+time to the folder that it runs in. A run folder is named from
+build/signoff/esd_pad/ (spec/zap/typical, spec/hbm_ps/typical_sample_1, or
+faults/NAME/run/... for the rerun of a planted fault), and processes
+elsewhere, such as signoff itself or the build of a fault in its copy of the
+project under /var/tmp, are listed by their full folder. The header of the
+profile holds the exact user and system time of the whole sign-off from the
+kernel. The sampled figures fall short of it by at most 0.25 s of CPU for
+each process, and a process that lives less than 0.25 s can be missed.
+
 .ci/run installs the system packages, checks the tools of the machine image,
-prints signoff/pending and calls `make test`.
+prints signoff/pending and calls `make test`. It then prints the ten largest
+run folders of the esd_pad sign-off from the profile that `make test` writes.
 
 ## 4. Model
 
@@ -218,7 +232,7 @@ PDK_ROOT (default /opt/pdk).
 | xschem | netlists of the leaf cells |
 | magic | both layouts, from layout/*.tcl |
 | ngspice | every bench, with the kit's OSDI models |
-| python3 | tests of the bench measurements, the fit, the model and the bench summary (tests/*/run), the model bench's fit, the bench summary of `make`, and the venv of `make plots` |
+| python3 | tests of the bench measurements, the fit, the model, the bench summary and the CPU profiler (tests/*/run), the model bench's fit, the bench summary of `make`, the CPU profiler (benches/cpu_profile.py) and the venv of `make plots` |
 | iverilog, vvp | Icarus Verilog 13, the SystemVerilog model of the pad, its tests and the model bench |
 | make, sed, grep, awk, patch | build and planted faults |
 
