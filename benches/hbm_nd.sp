@@ -5,6 +5,10 @@
 
 .include benches/hbm_fixture.inc
 
+* KLU solves the die's matrix in two thirds of the time of the default
+* solver, with the same figures. This deck runs no .noise, which KLU breaks.
+.option klu
+
 * die, package and tester
 Xdie   pad_die  vdd_die  vss_die  die
 Xppad  pad_b    pad_die  0        pin
@@ -21,6 +25,10 @@ Xzap   pad_b    0        hbm      vzap=-2000
 set num_threads=1
 
 .include benches/measure/clamp_vth.inc
+
+* fixture out of the transients
+alterparam vth_fixture = 0
+reset
 
 save pad_die vdd_die vss_die xdie.vdd_pad xdie.xrail.gate_n xdie.xrail.gate_p l.xzap.lhbm#branch
 * The unpowered rail has collapsed, and both gates released, within about

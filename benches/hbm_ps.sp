@@ -5,6 +5,10 @@
 
 .include benches/hbm_fixture.inc
 
+* KLU solves the die's matrix in two thirds of the time of the default
+* solver, with the same figures. This deck runs no .noise, which KLU breaks.
+.option klu
+
 * ------------------------------------------------------------------------------
 * Zap
 * ------------------------------------------------------------------------------
@@ -29,6 +33,10 @@ set num_threads=1
 
 * thresholds
 .include benches/measure/clamp_vth.inc
+
+* fixture out of the transients
+alterparam vth_fixture = 0
+reset
 
 * zap
 save v(pad_die) v(xdie.vss_pad) v(vdd_die) v(vss_die) v(xdie.xrail.gate_n) v(xdie.xrail.gate_p) l.xzap.lhbm#branch

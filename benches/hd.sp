@@ -31,7 +31,9 @@ end
 if $?hd_reltol
   option reltol=$hd_reltol
 end
-tran $hd_step 4u 0 $hd_step
+* fourier reads the last period. The rail clamps start from their operating
+* point and the pad settles in a few ns, so a second period is ample.
+tran $hd_step 2u 0 $hd_step
 
 fourier 1meg v(pad_die)
 let magnitude = fourier11[1]

@@ -4,11 +4,18 @@
 
 * One source sweeps the NMOS gate and the PMOS source together at 0.1 V of
 * drain bias. The thresholds are taken at 100 nA times the array W/L.
+*
+* The copies would be evaluated at every step of the transients, where they
+* cost as much as the die, so the deck drops them after the sweep by setting
+* vth_fixture to 0 with alterparam and reset.
+.param    vth_fixture = 1
+.if (vth_fixture == 1)
 Vsweep    vth_g    0        0
 Vds_n     vth_nd   0        0.1
 Vds_p     vth_g    vth_pd   0.1
 Xvth_n    vth_nd   0        vth_g   clamp_n
 Xvth_p    vth_g    vth_pd   0       clamp_p
+.endif
 
 * The sweep stops at the corner's supply, the most that an inverter can give
 * a clamp gate.
