@@ -111,9 +111,11 @@ around MN_PAD, an n-tap ring at VDD around MP_PAD's n-well) and a collector
 ring outside it (an n-well ring at VDD around MN_PAD, a p-tap ring at VSS
 around MP_PAD), the double ring that the kit's layout rules (section 7.2.1)
 ask between pad-connected devices and the internal circuit. The collector
-rings are 11.5 um from the pad opening and at least 18.4 um inside the cell
-boundary, so other circuits must be kept outside the cell boundary, which
-keeps their wells and diffusions at least 18.4 um from the rings. The kit's
+rings are 11.5 um from the pad opening. Their nearest well or diffusion to
+the cell boundary is the collector ring's n-well, 18.36 um inside it (read
+from the drawn GDS with KLayout), so other circuits must be kept outside
+the cell boundary, which keeps their wells and diffusions at least 18.36 um
+from the rings. The kit's
 DRC deck checks the tie distances of section 7.2.2 of those rules, which the
 cell meets, and not the double rings of section 7.2.1, so the rings are
 shown in the cell pictures of section 1 and are not covered by DRC.

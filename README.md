@@ -12,8 +12,10 @@ the pad, an NMOS clamp driven by an R-over-C detector and a PMOS clamp driven
 by a C-over-R detector, each through one inverter. The target is at most
 0.6 pF of extracted pad capacitance with 2 kV HBM. The pad devices with their
 bond pad, guard rings and collector rings, and the NMOS clamp array, are
-drawn in Magic Tcl. Every row is judged with both drawn cells extracted and
-the other cells from their schematics. A timed SystemVerilog model of the
+drawn in Magic Tcl. The pad capacitance and pad leakage rows are judged on
+the pad cell alone, with pad_devices extracted. Every other row is judged on
+the whole die, with both drawn cells extracted and the other cells from
+their schematics. A timed SystemVerilog model of the
 pad (model/esd_pad_model.sv) serves the chip's simulations, and
 doc/datasheet.rst is the datasheet, with its plots in doc/plots/.
 
