@@ -18,6 +18,31 @@
 .param r_metal     = {metal_corner > 0.5 ? 0.103 : metal_corner < -0.5 ? 0.073 : 0.088}
 .param r_topmetal1 = {metal_corner > 0.5 ? 0.021 : metal_corner < -0.5 ? 0.015 : 0.018}
 
+* Cut counts of build/layout/clamp_n.gds as layout/count_cuts.py measures
+* them. make check-cuts fails when one of them, or a count in the comments
+* below, differs from the drawing.
+.param clamp_n_drain_strips          = 220
+.param clamp_n_drain_contacts        = 6380
+.param clamp_n_drain_via1            = 5280
+.param clamp_n_drain_via2            = 2420
+.param clamp_n_drain_strap_via3      = 7110
+.param clamp_n_drain_strap_via4      = 7110
+.param clamp_n_drain_strap_topvia1   = 1335
+.param clamp_n_vdd_bus_via3          = 2064
+.param clamp_n_vdd_bus_via4          = 2064
+.param clamp_n_vdd_bus_topvia1       = 648
+.param clamp_n_source_strips         = 200
+.param clamp_n_source_contacts       = 5800
+.param clamp_n_source_via1           = 4800
+.param clamp_n_source_via2           = 2200
+.param clamp_n_source_strap_via3     = 9480
+.param clamp_n_source_strap_via4     = 9480
+.param clamp_n_source_strap_topvia1  = 2225
+.param clamp_n_vss_bus_via3          = 2064
+.param clamp_n_vss_bus_via4          = 2064
+.param clamp_n_vss_bus_topvia1       = 648
+.param clamp_n_gate_via1             = 40
+
 * Metal3 to TopMetal1 in parallel (11.2 mOhm a square, nominal), Metal1 and
 * Metal2 in parallel, and the Metal2 to Metal5 sheet against its nominal
 .param r_stack     = {1 / (3 / r_metal + 1 / r_topmetal1)}
@@ -34,7 +59,7 @@ Cgate_n     gate_n      VSS     50f
 * clamp_n gate strap, feed to the farthest finger: Metal2 spine 24.4 um by
 * 0.8 um (30.5 sq, 2.68 Ohm), row strap 35.8 um by 0.38 um (94.3 sq,
 * 8.30 Ohm) and the end unit's 40 Via1 (0.23 Ohm), nominal 11.2 Ohm
-Rstrap_n    gate_n      gate_n_cell  {(30.5 + 94.3) * r_metal + r_via / 40}
+Rstrap_n    gate_n      gate_n_cell  {(30.5 + 94.3) * r_metal + r_via / clamp_n_gate_via1}
 Xclamp_n    vdd_n       vss_n        gate_n_cell  clamp_n
 
 * PMOS clamp and its CR detector
@@ -59,18 +84,24 @@ Rbus_vss_p  VSS  vss_bus_p  {0.05 * metal_scale}
 * 0.2 Ohm per um, fed over the upper half, 0.196 Ohm each) 0.9, 5280 Via1
 * 1.7, 6380 contacts 2.7; nominal 46.8 mOhm
 Rcell_vdd_n  vdd_bus_n  vdd_n
-+ {0.61 * r_stack + 2 * r_via / 2064 + r_topvia1 / 648 + 1.32 * r_stack
-+  + 2 * r_via / 7110 + r_topvia1 / 1335 + r_via / 2420 + 0.0182 * r_strip
-+  + r_via / 5280 + r_contact / 6380}
++ {0.61 * r_stack + r_via / clamp_n_vdd_bus_via3 + r_via / clamp_n_vdd_bus_via4
++  + r_topvia1 / clamp_n_vdd_bus_topvia1 + 1.32 * r_stack
++  + r_via / clamp_n_drain_strap_via3 + r_via / clamp_n_drain_strap_via4
++  + r_topvia1 / clamp_n_drain_strap_topvia1 + r_via / clamp_n_drain_via2
++  + 4.0 * r_strip / clamp_n_drain_strips + r_via / clamp_n_drain_via1
++  + r_contact / clamp_n_drain_contacts}
 
 * clamp_n sources to VSS port, in mOhm: 5800 contacts 2.9, 4800 Via1 1.9,
 * 200 strips 1.0, 2200 Via2 4.1, 9480 Via3, 9480 Via4 and 2225 TopVia1 of the
 * straps 2.9, five source straps (2.00 mOhm per um, sources spread over 72 um
 * from 3.2 um) 10.8, bus vias 12.1, bus 6.8; nominal 42.5 mOhm
 Rcell_vss_n  vss_n      vss_bus_n
-+ {r_contact / 5800 + r_via / 4800 + 0.0204 * r_strip + r_via / 2200
-+  + 2 * r_via / 9480 + r_topvia1 / 2225 + 0.97 * r_stack
-+  + 2 * r_via / 2064 + r_topvia1 / 648 + 0.61 * r_stack}
++ {r_contact / clamp_n_source_contacts + r_via / clamp_n_source_via1
++  + 4.08 * r_strip / clamp_n_source_strips + r_via / clamp_n_source_via2
++  + r_via / clamp_n_source_strap_via3 + r_via / clamp_n_source_strap_via4
++  + r_topvia1 / clamp_n_source_strap_topvia1 + 0.97 * r_stack
++  + r_via / clamp_n_vss_bus_via3 + r_via / clamp_n_vss_bus_via4
++  + r_topvia1 / clamp_n_vss_bus_topvia1 + 0.61 * r_stack}
 
 * clamp_p is not drawn yet. Its estimate takes clamp_n's unit, straps and
 * bus, with the 120 units in ten rows of twelve, so every cut count grows
@@ -83,12 +114,18 @@ Rcell_vss_n  vss_n      vss_bus_n
 * At the 0.8 A or so that clamp_p carries at the HBM peak they add about
 * 64 mV.
 Rcell_vdd_p  vdd_bus_p  vdd_p
-+ {1.22 * r_stack + r_via / 2064 + r_topvia1 / 1296 + 1.85 * r_stack
-+  + 2 * r_via / 42660 + r_topvia1 / 8010 + r_via / 14520 + 0.0030 * r_strip
-+  + r_via / 31680 + r_contact / 38280}
++ {1.22 * r_stack + r_via / (2 * clamp_n_vdd_bus_via3) + r_via / (2 * clamp_n_vdd_bus_via4)
++  + r_topvia1 / (2 * clamp_n_vdd_bus_topvia1) + 1.85 * r_stack
++  + r_via / (6 * clamp_n_drain_strap_via3) + r_via / (6 * clamp_n_drain_strap_via4)
++  + r_topvia1 / (6 * clamp_n_drain_strap_topvia1) + r_via / (6 * clamp_n_drain_via2)
++  + 4.0 * r_strip / (6 * clamp_n_drain_strips) + r_via / (6 * clamp_n_drain_via1)
++  + r_contact / (6 * clamp_n_drain_contacts)}
 Rcell_vss_p  vss_p      vss_bus_p
-+ {r_contact / 34800 + r_via / 28800 + 0.0034 * r_strip + r_via / 13200
-+  + 2 * r_via / 56880 + r_topvia1 / 13350 + 1.37 * r_stack
-+  + r_via / 2064 + r_topvia1 / 1296 + 1.22 * r_stack}
++ {r_contact / (6 * clamp_n_source_contacts) + r_via / (6 * clamp_n_source_via1)
++  + 4.08 * r_strip / (6 * clamp_n_source_strips) + r_via / (6 * clamp_n_source_via2)
++  + r_via / (6 * clamp_n_source_strap_via3) + r_via / (6 * clamp_n_source_strap_via4)
++  + r_topvia1 / (6 * clamp_n_source_strap_topvia1) + 1.37 * r_stack
++  + r_via / (2 * clamp_n_vss_bus_via3) + r_via / (2 * clamp_n_vss_bus_via4)
++  + r_topvia1 / (2 * clamp_n_vss_bus_topvia1) + 1.22 * r_stack}
 
 .ends rail_clamp
