@@ -22,17 +22,79 @@
 .param r_topmetal1 = {metal_corner > 0.5 ? 0.021 : metal_corner < -0.5 ? 0.015 : 0.018}
 .param r_topmetal2 = {metal_corner > 0.5 ? 0.015 : metal_corner < -0.5 ? 0.007 : 0.011}
 
-* Pad to drains, nominal 101 mOhm. One PAD port serves both devices, so this
-* is the larger of the two paths, MN_PAD's (MP_PAD's is 99 mOhm, and 191
-* against 194 mOhm at the high end). The plate runs under the pad's
-* TopMetal2 to its TopVia2 band, so its squares are counted from the band.
-*   contacts            783 cuts                  21.7 mOhm
-*   Via1 to Via4        4 x 648 cuts              55.6
-*   TopVia1             297 cuts                   7.4
-*   TopMetal1 plate     0.21 sq                    3.8
-*   TopVia2             90 cuts                   12.2
-Rroute      PAD      pad_dev
-+ {r_contact / 783 + 4 * r_via / 648 + r_topvia1 / 297 + 0.21 * r_topmetal1 + r_topvia2 / 90}
+* Cut counts of build/layout/pad_devices.gds as layout/count_cuts.py measures
+* them. make check-cuts fails when one of them, or a count in the comments
+* below, differs from the drawing.
+.param mp_drain_contacts      = 841
+.param mp_drain_via1          = 696
+.param mp_drain_via2          = 667
+.param mp_drain_via3          = 667
+.param mp_drain_via4          = 667
+.param mp_drain_topvia1       = 319
+.param mp_drain_topvia2       = 66
+.param mp_source_contacts     = 870
+.param mp_source_straps       = 28
+.param mp_end_straps          = 2
+.param mp_ring_bus_contacts   = 134
+.param mp_ring_pad_contacts   = 134
+.param mp_ring_pad_via1       = 113
+.param mp_ring_side_contacts  = 33
+.param mp_ring_side_via1      = 23
+.param mp_bar_via1            = 485
+.param mp_bar_via2            = 650
+.param mn_drain_contacts      = 754
+.param mn_drain_via1          = 624
+.param mn_drain_via2          = 624
+.param mn_drain_via3          = 624
+.param mn_drain_via4          = 624
+.param mn_drain_topvia1       = 286
+.param mn_drain_topvia2       = 87
+.param mn_source_contacts     = 1508
+.param mn_source_straps       = 25
+.param mn_end_straps          = 2
+.param mn_ring_bus_contacts   = 183
+.param mn_ring_pad_contacts   = 183
+.param mn_ring_pad_via1       = 153
+.param mn_ring_side_contacts  = 33
+.param mn_ring_side_via1      = 24
+.param mn_bar_via1            = 655
+.param mn_bar_via2            = 820
+
+* Drains of MN_PAD to the pad's TopMetal2, nominal 104 mOhm. Each plate
+* runs under the pad's TopMetal2 to its TopVia2 band, so its squares are
+* counted from the band.
+*   754 contacts         22.5 mOhm
+*   624 Via1             14.4
+*   624 Via2             14.4
+*   624 Via3             14.4
+*   624 Via4             14.4
+*   286 TopVia1           7.7
+*   0.21 sq TopMetal1     3.8
+*   87 TopVia2           12.6
+.param route_mn = {r_contact / mn_drain_contacts + r_via / mn_drain_via1 + r_via / mn_drain_via2
++  + r_via / mn_drain_via3 + r_via / mn_drain_via4 + r_topvia1 / mn_drain_topvia1
++  + 0.21 * r_topmetal1 + r_topvia2 / mn_drain_topvia2}
+
+* Drains of MP_PAD, as for MN_PAD with a plate 45.0 um wide against
+* 58.8 um, nominal 102 mOhm
+*   841 contacts         20.2 mOhm
+*   696 Via1             12.9
+*   667 Via2             13.5
+*   667 Via3             13.5
+*   667 Via4             13.5
+*   319 TopVia1           6.9
+*   0.27 sq TopMetal1     4.9
+*   66 TopVia2           16.7
+.param route_mp = {r_contact / mp_drain_contacts + r_via / mp_drain_via1 + r_via / mp_drain_via2
++  + r_via / mp_drain_via3 + r_via / mp_drain_via4 + r_topvia1 / mp_drain_topvia1
++  + 0.27 * r_topmetal1 + r_topvia2 / mp_drain_topvia2}
+
+* Pad to drains, nominal 109 mOhm. One PAD port serves both devices, so the
+* route takes the larger drain path, MN_PAD's at every corner (201 against
+* 196 mOhm at the high end), and adds the pad's TopMetal2 (0.43 sq,
+* 4.7 mOhm). The wire is bonded at the pad centre, 34.3 um from the first
+* TopVia2 row across the pad's 80 um.
+Rroute      PAD      pad_dev  {max(route_mn, route_mp) + 0.43 * r_topmetal2}
 
 * The rail bus of each device is Metal3 and Metal4 over its 22.5 um, with
 * Metal5, TopMetal1 and TopMetal2 over the 14 um that keep clear of the drain
@@ -42,36 +104,44 @@ Rroute      PAD      pad_dev
 * 40.1 um for VSS (w 39.6 um).
 .param bus_conductance = {22.5 * 2 / r_metal + 14 * (1 / r_metal + 1 / r_topmetal1 + 1 / r_topmetal2)}
 
-* VDD bus to MP_PAD sources and n-tap ring, nominal 63 mOhm. The three
-* branches join in parallel (47 mOhm) and the bus adds its run to one cell
-* edge. Ring bands are Metal2 to Metal4 in parallel, fed from both ends.
-*   sources             899 contacts, 30 straps of 9.2 sq of Metal1      53 mOhm
-*   ring, bus side      143 contacts                                    119
-*   bar to bus          (sources || ring, bus side), 515 and 680 Via1    67
-*   ring, pad side      143 contacts, 120 Via1, bands 2.2 + 1.4 sq      247
+* VDD bus to MP_PAD sources and n-tap ring, nominal 65 mOhm. The three
+* branches join in parallel (49 mOhm) and the bus adds its run to one cell
+* edge. A source strap is 9.2 sq of Metal1, and the two end straps are half
+* as wide, so they count as one strap together. Ring bands are Metal2 to
+* Metal4 in parallel, fed from both ends.
+*   sources             870 contacts, 28 straps and 2 end straps         54 mOhm
+*   ring, bus side      134 contacts                                    127
+*   bar to bus          (sources || ring, bus side), 485 Via1, 650 Via2  70
+*   ring, pad side      134 contacts, 113 Via1, bands 2.2 + 1.4 sq      259
 *   ring, both sides    33 contacts and 23 Via1, from both ends         453
-*   bus to a cell edge  42.1 um                                          16
-.param vdd_sources  = {r_contact / 899 + 9.2 * r_metal1 / 30}
-.param vdd_ring_bus = {r_contact / 143}
-.param vdd_bar      = {1 / (1 / vdd_sources + 1 / vdd_ring_bus) + r_via / 515 + r_via / 680}
-.param vdd_ring_pad = {r_contact / 143 + r_via / 120 + (2.2 + 1.4) * r_metal / 3 / 2}
-.param vdd_ring_end = {(r_contact / 33 + r_via / 23) / 2}
+*   bus to a cell edge  42.1 um                                          15
+.param vdd_sources  = {r_contact / mp_source_contacts
++  + 9.2 * r_metal1 / (mp_source_straps + mp_end_straps / 2)}
+.param vdd_ring_bus = {r_contact / mp_ring_bus_contacts}
+.param vdd_bar      = {1 / (1 / vdd_sources + 1 / vdd_ring_bus) + r_via / mp_bar_via1
++  + r_via / mp_bar_via2}
+.param vdd_ring_pad = {r_contact / mp_ring_pad_contacts + r_via / mp_ring_pad_via1
++  + (2.2 + 1.4) * r_metal / 3 / 2}
+.param vdd_ring_end = {(r_contact / mp_ring_side_contacts + r_via / mp_ring_side_via1) / 2}
 Rstrap_vdd  VDD      vdd_dev
 + {1 / (1 / vdd_bar + 1 / vdd_ring_pad + 1 / vdd_ring_end) + 42.1 / bus_conductance}
 
-* VSS bus to MN_PAD sources and p-tap ring, as for VDD, nominal 49 mOhm
-* (34 mOhm in parallel)
-*   sources             1566 contacts, 27 straps of 3.4 sq of Metal1     25 mOhm
+* VSS bus to MN_PAD sources and p-tap ring, as for VDD with source straps of
+* 3.4 sq, nominal 49 mOhm (34 mOhm in parallel)
+*   sources             1508 contacts, 25 straps and 2 end straps        26 mOhm
 *   ring, bus side      183 contacts                                     93
-*   bar to bus          (sources || ring, bus side), 655 and 820 Via1    44
+*   bar to bus          (sources || ring, bus side), 655 Via1, 820 Via2  45
 *   ring, pad side      183 contacts, 153 Via1, bands 2.7 + 1.4 sq      212
 *   ring, both sides    33 contacts and 24 Via1, from both ends         445
 *   bus to a cell edge  40.1 um                                          15
-.param vss_sources  = {r_contact / 1566 + 3.4 * r_metal1 / 27}
-.param vss_ring_bus = {r_contact / 183}
-.param vss_bar      = {1 / (1 / vss_sources + 1 / vss_ring_bus) + r_via / 655 + r_via / 820}
-.param vss_ring_pad = {r_contact / 183 + r_via / 153 + (2.7 + 1.4) * r_metal / 3 / 2}
-.param vss_ring_end = {(r_contact / 33 + r_via / 24) / 2}
+.param vss_sources  = {r_contact / mn_source_contacts
++  + 3.4 * r_metal1 / (mn_source_straps + mn_end_straps / 2)}
+.param vss_ring_bus = {r_contact / mn_ring_bus_contacts}
+.param vss_bar      = {1 / (1 / vss_sources + 1 / vss_ring_bus) + r_via / mn_bar_via1
++  + r_via / mn_bar_via2}
+.param vss_ring_pad = {r_contact / mn_ring_pad_contacts + r_via / mn_ring_pad_via1
++  + (2.7 + 1.4) * r_metal / 3 / 2}
+.param vss_ring_end = {(r_contact / mn_ring_side_contacts + r_via / mn_ring_side_via1) / 2}
 Rstrap_vss  VSS      vss_dev
 + {1 / (1 / vss_bar + 1 / vss_ring_pad + 1 / vss_ring_end) + 40.1 / bus_conductance}
 
