@@ -6,6 +6,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
+# a Python with the klayout module, for the cut counts
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := pad_devices clamp_n clamp_p trigger_n trigger_p
@@ -16,7 +20,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
 .PHONY: all netlists layouts extractions benches check-measure check-fit check-model \
-        check-summary test records pad-drop hbm-sweep supply-ramp crossings hd-check cap-max \
+        check-summary check-cuts test records pad-drop hbm-sweep supply-ramp crossings hd-check cap-max \
         plots plot-layouts plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
@@ -124,8 +128,12 @@ check-summary:
 check-model:
 	tests/model/run
 
+# the cut counts of the path resistors against the drawn cells
+check-cuts: layouts
+	tests/cuts/run
+
 # Each configuration's wall and CPU time is printed after its verdict.
-test: netlists layouts extractions check-measure check-fit check-model check-summary
+test: netlists layouts extractions check-measure check-fit check-model check-summary check-cuts
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    /usr/bin/time -f "time of $$config: %e s wall, %U s user, %S s system" \
