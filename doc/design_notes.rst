@@ -1035,3 +1035,81 @@ while signoff reads each out_of_reach entry as the file of a recorded
 attempt and reports "there is no file analysis". Both rows therefore stay
 open in signoff/pending, with their figures, until the lock names its
 records.
+
+22. Cut counts of the path resistors
+====================================
+
+The path resistors of esd_pad.spice and rail_clamp.spice take their cut
+counts from named parameters, and layout/count_cuts.py measures each of them
+on the built GDS. It follows the nets of the drawing with KLayout and splits
+them at drawn features: the Activ of each device, its guard ring (the
+smallest Activ ring around it), the side of the ring nearer the PAD label,
+the finger ends, and in clamp_n the Metal3 column that runs the height of
+each rail. ``make check-cuts`` fails when a count in a value or a comment
+differs from the drawing.
+
+The counts of esd_pad.spice were partly those of the 60 and 54 finger
+drawing. The counts that changed are given below, with the MP_PAD drain
+path, which the route resistor now takes into account.
+
+.. list-table:: Cut counts of esd_pad.spice
+   :header-rows: 1
+
+   * - Path
+     - Written
+     - Drawn
+   * - MN_PAD drains: contacts, Via1 to Via4 each, TopVia1, TopVia2
+     - 783, 648, 297, 90
+     - 754, 624, 286, 87
+   * - MP_PAD drains: contacts, Via1, Via2 to Via4 each, TopVia1, TopVia2
+     - not written
+     - 841, 696, 667, 319, 66
+   * - MN_PAD sources: contacts, straps
+     - 1566, 27
+     - 1508, 25 and 2 end straps
+   * - MP_PAD sources: contacts, straps
+     - 899, 30
+     - 870, 28 and 2 end straps
+   * - MP_PAD ring: bus side contacts, pad side contacts and Via1
+     - 143, 143, 120
+     - 134, 134, 113
+   * - MP_PAD bar: Via1, Via2
+     - 515, 680
+     - 485, 650
+
+The end straps are half as wide as the others, so two of them count as one
+strap. The route resistor now also carries the pad's TopMetal2 from the
+bond at the pad centre to the first TopVia2 row, 34.3 um across 80 um
+(0.43 sq). The resistances change as follows.
+
+.. list-table:: Path resistance, nominal and high-end metal
+   :header-rows: 1
+
+   * - Resistor
+     - Before, nominal
+     - Now, nominal
+     - Before, high end
+     - Now, high end
+   * - Rroute
+     - 100.7 mOhm
+     - 109.1 mOhm
+     - 193.9 mOhm
+     - 207.5 mOhm
+   * - Rstrap_vdd
+     - 62.8 mOhm
+     - 64.9 mOhm
+     - 98.4 mOhm
+     - 102.0 mOhm
+   * - Rstrap_vss
+     - 48.6 mOhm
+     - 48.9 mOhm
+     - 77.3 mOhm
+     - 77.7 mOhm
+
+At slow_cold the PS peak rose from 8.5667 V to 8.5879 V and the ND peak
+from 8.6766 V to 8.6939 V (``signoff sim signoff/esd_pad.toml hbm_ps
+--corner slow_cold`` and the same for hbm_nd, pad_devices and clamp_n
+extracted, the rest from schematics). The same 14 mOhm and 17 mOhm at about
+1.22 A raise the NS and PD figures by about 17 mV and 21 mV, against the
+26 mV that those rows kept at slow_cold, so the zap rows must be rerun on
+these values. The counts of rail_clamp.spice were those of the drawing.
