@@ -6,6 +6,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
+# a Python with the klayout module, for the cut counts
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := pad_devices clamp_n clamp_p trigger_n trigger_p
@@ -16,8 +20,8 @@ CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
 .PHONY: all netlists layouts extractions benches check-measure check-fit check-model \
-        check-summary check-cpu-profile test cpu-profile records pad-drop hbm-sweep \
-        supply-ramp crossings hd-check cap-max plots plot-layouts plot-models clean
+        check-summary check-cuts check-cpu-profile test cpu-profile records pad-drop \
+        hbm-sweep supply-ramp crossings hd-check cap-max plots plot-layouts plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
 .DELETE_ON_ERROR:
@@ -127,6 +131,10 @@ check-model:
 check-cpu-profile:
 	tests/cpu_profile/run
 
+# the cut counts of the path resistors against the drawn cells
+check-cuts: layouts
+	tests/cuts/run
+
 # Each configuration's wall and CPU time is printed after its verdict. The
 # sign-off of esd_pad also runs under the CPU profiler, whose profile .ci/run
 # reports.
@@ -135,7 +143,7 @@ PROFILE  := build/cpu_profile/esd_pad.profile
 PROFILED := $(PROFILER) run --out $(PROFILE) --root build/signoff/esd_pad --
 
 test: netlists layouts extractions check-measure check-fit check-model check-summary \
-      check-cpu-profile
+      check-cuts check-cpu-profile
 	@rm -f $(PROFILE)
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
