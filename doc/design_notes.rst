@@ -1111,5 +1111,44 @@ from 8.6766 V to 8.6939 V (``signoff sim signoff/esd_pad.toml hbm_ps
 --corner slow_cold`` and the same for hbm_nd, pad_devices and clamp_n
 extracted, the rest from schematics). The same 14 mOhm and 17 mOhm at about
 1.22 A raise the NS and PD figures by about 17 mV and 21 mV, against the
-26 mV that those rows kept at slow_cold, so the zap rows must be rerun on
-these values. The counts of rail_clamp.spice were those of the drawing.
+26 mV that those rows kept at slow_cold. The counts of rail_clamp.spice were
+those of the drawing.
+
+The zap bench was rerun on the corrected values at slow_cold and at the
+slow-hot crossing (``signoff sim signoff/esd_pad.toml zap --corner
+slow_cold``, which runs both, pad_devices and clamp_n extracted, the rest
+from schematics). Every pad voltage row still holds, and none was
+re-recorded. The margins left are given below.
+
+.. list-table:: Pad voltages on the corrected path resistors
+   :header-rows: 1
+
+   * - Mode
+     - slow_cold
+     - Limit
+     - slow_cold at 85 C
+     - Limit
+   * - PS, pad to VSS
+     - 8.588 V
+     - 8.67 V
+     - 8.754 V
+     - 8.84 V
+   * - NS, VSS to pad
+     - 6.441 V
+     - 6.45 V
+     - 6.588 V
+     - 6.60 V
+   * - PD, pad to VDD
+     - 6.335 V
+     - 6.34 V
+     - 6.436 V
+     - 6.45 V
+   * - ND, VDD to pad
+     - 8.694 V
+     - 8.77 V
+     - 8.905 V
+     - 8.99 V
+
+PD at slow_cold keeps 4.7 mV and NS 8.8 mV. These rows now bind any change
+that adds resistance to the pad cell's paths, and the pad devices can't
+lose a finger without a new recording below the present limits.

@@ -10,13 +10,17 @@
 .subckt rail_clamp VDD VSS
 
 * Metal and via resistance at the corner, the kit's nominal, high-end and
-* low-end values (metal_corner 0, 1 and -1), in Ohm a cut and Ohm a square
-.param r_contact   = {metal_corner > 0.5 ? 22    : metal_corner < -0.5 ? 8     : 17}
-.param r_via       = {metal_corner > 0.5 ? 20    : metal_corner < -0.5 ? 5     : 9}
-.param r_topvia1   = {metal_corner > 0.5 ? 4     : metal_corner < -0.5 ? 1     : 2.2}
-.param r_metal1    = {metal_corner > 0.5 ? 0.135 : metal_corner < -0.5 ? 0.085 : 0.110}
-.param r_metal     = {metal_corner > 0.5 ? 0.103 : metal_corner < -0.5 ? 0.073 : 0.088}
-.param r_topmetal1 = {metal_corner > 0.5 ? 0.021 : metal_corner < -0.5 ? 0.015 : 0.018}
+* low-end values (metal_corner 0, 1 and -1), in Ohm a cut and Ohm a square.
+* metal_corner 2 raises the high-end values by 23%, about the rise of
+* aluminium from 27 C to 85 C, for which the kit's files give no coefficient.
+* No locked corner uses it.
+.param metal_heat  = {metal_corner > 1.5 ? 1.23 : 1}
+.param r_contact   = {metal_heat * (metal_corner > 0.5 ? 22    : metal_corner < -0.5 ? 8     : 17)}
+.param r_via       = {metal_heat * (metal_corner > 0.5 ? 20    : metal_corner < -0.5 ? 5     : 9)}
+.param r_topvia1   = {metal_heat * (metal_corner > 0.5 ? 4     : metal_corner < -0.5 ? 1     : 2.2)}
+.param r_metal1    = {metal_heat * (metal_corner > 0.5 ? 0.135 : metal_corner < -0.5 ? 0.085 : 0.110)}
+.param r_metal     = {metal_heat * (metal_corner > 0.5 ? 0.103 : metal_corner < -0.5 ? 0.073 : 0.088)}
+.param r_topmetal1 = {metal_heat * (metal_corner > 0.5 ? 0.021 : metal_corner < -0.5 ? 0.015 : 0.018)}
 
 * Cut counts of build/layout/clamp_n.gds as layout/count_cuts.py measures
 * them. make check-cuts fails when one of them, or a count in the comments
