@@ -21,7 +21,7 @@ BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
 .PHONY: all netlists layouts extractions benches check-measure check-fit check-model \
         check-summary check-cuts check-cpu-profile test cpu-profile records pad-drop \
-        hbm-sweep supply-ramp crossings hd-check cap-max plots plot-layouts plot-models clean
+        hbm-sweep supply-ramp crossings hd-check cap-max hot-metal plots plot-layouts plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
 .DELETE_ON_ERROR:
@@ -240,6 +240,17 @@ hd-check: netlists layouts
 	    grep -q '^hd typical: hd2_dbc=.*hd3_dbc=' $$log || { cat $$log; exit 1; }; \
 	    echo "$$config: $$(grep '^hd typical' $$log)"; \
 	done
+
+# The zap at the slow-hot crossing with the path metal 23% above its high
+# end (metal_corner 2), about the rise of aluminium from 27 C to 85 C.
+hot-metal: netlists layouts
+	@mkdir -p build/records
+	@signoff sim signoff/esd_pad.toml zap --corner slow_cold --at temp=85 --at metal_corner=2 \
+	    -j 1 --out build/records/hot-metal > build/records/hot-metal.log 2>&1; \
+	[ $$? -le 1 ] || { cat build/records/hot-metal.log; exit 1; }
+	@grep -q '^zap slow_cold[^:]*: .*ps_pad_v=.*nd_pad_v=' build/records/hot-metal.log || \
+	    { cat build/records/hot-metal.log; exit 1; }
+	@grep -e '^zap slow_cold[^:]*: ' -e '^row [a-z]*_pad_slow_hot' build/records/hot-metal.log
 
 # ------------------------------------------------------------------------------
 # Datasheet plots

@@ -1149,6 +1149,46 @@ re-recorded. The margins left are given below.
      - 8.905 V
      - 8.99 V
 
-PD at slow_cold keeps 4.7 mV and NS 8.8 mV. These rows now bind any change
-that adds resistance to the pad cell's paths, and the pad devices can't
-lose a finger without a new recording below the present limits.
+PD at slow_cold keeps 4.7 mV and NS 8.8 mV, so these rows now bind any
+change that adds resistance to the pad cell's paths.
+
+The metal corners carry no rise with temperature, and the kit's files give
+no coefficient for it. Aluminium rises by about 23% from 27 C to 85 C, so
+``make hot-metal`` reruns the slow-hot crossing with every metal and via
+value 23% above its high end (metal_corner 2, pad_devices and clamp_n
+extracted, the rest from schematics). Each pad voltage then exceeds its
+slow-hot row, as given below. No row holds this case, because no locked
+corner pairs the high-end metal with a temperature rise, and it stands here
+as a record of what the rows leave.
+
+.. list-table:: Pad voltages at the slow-hot crossing, path metal 23% above its high end
+   :header-rows: 1
+
+   * - Mode
+     - High-end metal
+     - 23% above
+     - Row limit
+     - Margin left
+   * - PS, pad to VSS
+     - 8.754 V
+     - 8.858 V
+     - 8.84 V
+     - -18 mV
+   * - NS, VSS to pad
+     - 6.588 V
+     - 6.667 V
+     - 6.60 V
+     - -67 mV
+   * - PD, pad to VDD
+     - 6.436 V
+     - 6.523 V
+     - 6.45 V
+     - -73 mV
+   * - ND, VDD to pad
+     - 8.905 V
+     - 9.004 V
+     - 8.99 V
+     - -14 mV
+
+The rail peak rises from 2.376 V to 2.436 V there, far inside the 7 V of
+protect.
