@@ -17,7 +17,8 @@ BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
 .PHONY: all netlists layouts extractions benches check-measure check-fit check-model \
         check-summary check-cpu-profile test cpu-profile records pad-drop hbm-sweep \
-        supply-ramp crossings hd-check cap-max plots plot-layouts plot-models clean
+        supply-ramp supply-ramp-crossings crossings hd-check cap-max plots plot-layouts \
+        plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
 .DELETE_ON_ERROR:
@@ -160,38 +161,49 @@ CORNERS := typical slow_cold fast_hot
 
 records: pad-drop hbm-sweep
 
-# The three corners of a record run at once, one ngspice thread each, and
-# each leaves its exit status beside its log.
+# Each corner of a record runs on one ngspice thread and leaves its exit status
+# beside its log. The arguments are the configuration, the bench, the corners
+# and the number of runs at a time.
 define run_corners
 	@mkdir -p build/records
-	@for corner in $(CORNERS); do \
+	@for corner in $(3); do \
 	    rm -f build/records/$@.$$corner.status; \
-	    ( signoff sim records/sweeps.toml $(subst -,_,$@) --corner $$corner -j 1 \
-	        --out build/records/$@.$$corner > build/records/$@.$$corner.log 2>&1; \
-	      echo $$? > build/records/$@.$$corner.status ) & \
-	done; wait
+	    echo $$corner; \
+	done | xargs -P $(4) -n 1 sh -c ' \
+	    signoff sim $(1) $(2) --corner $$0 -j 1 --out build/records/$@.$$0 \
+	        > build/records/$@.$$0.log 2>&1; \
+	    echo $$? > build/records/$@.$$0.status'
 endef
 
 pad-drop hbm-sweep: netlists layouts
-	$(run_corners)
+	$(call run_corners,records/sweeps.toml,$(subst -,_,$@),$(CORNERS),3)
 	@for corner in $(CORNERS); do \
 	    log=build/records/$@.$$corner.log; \
 	    [ "$$(cat build/records/$@.$$corner.status)" = 0 ] || { cat $$log; exit 1; }; \
 	    grep -v '^row ' $$log; \
 	done
 
-# Supply current against ramp time and a hot plug, the three corners at once.
-# A corner that errs or leaves out any figure of the record fails it, and the
-# figures are then printed as one table. The ramp times are read from the deck.
+# Supply current against ramp time and a hot plug, at the three locked corners
+# at once or at the five crossings two at a time. A corner that errs or leaves
+# out any figure of the record fails it, and the figures are then printed as
+# one table. The ramp times are read from the deck.
 RAMP_DECK    := benches/records/supply_ramp.sp
 RAMP_TIMES   := $(shell sed -n 's/^foreach ramp_us //p' $(RAMP_DECK))
 RAMP_FIGURES := $(foreach time,$(RAMP_TIMES),supply_at_$(time)us_ma clamp_at_$(time)us_ma) \
                 safe_ramp_us plug_supply_peak_a plug_clamp_peak_a plug_on_us plug_charge_uc
+CROSSINGS    := slow_hot fast_hot_low slow_cold_bcs fast_hot_wcs fast_cold
 
-supply-ramp: netlists layouts
+supply-ramp:           RAMP_CONFIG  := records/sweeps.toml
+supply-ramp:           RAMP_CORNERS := $(CORNERS)
+supply-ramp:           RAMP_JOBS    := 3
+supply-ramp-crossings: RAMP_CONFIG  := records/crossings.toml
+supply-ramp-crossings: RAMP_CORNERS := $(CROSSINGS)
+supply-ramp-crossings: RAMP_JOBS    := 2
+
+supply-ramp supply-ramp-crossings: netlists layouts
 	@test -n "$(RAMP_TIMES)" || { echo "no ramp times in $(RAMP_DECK)"; exit 1; }
-	$(run_corners)
-	@for corner in $(CORNERS); do \
+	$(call run_corners,$(RAMP_CONFIG),supply_ramp,$(RAMP_CORNERS),$(RAMP_JOBS))
+	@for corner in $(RAMP_CORNERS); do \
 	    log=build/records/$@.$$corner.log; \
 	    [ "$$(cat build/records/$@.$$corner.status)" = 0 ] || { cat $$log; exit 1; }; \
 	    ! grep -q -e 'ngspice: ' -e 'not measured' $$log || { cat $$log; exit 1; }; \
@@ -208,10 +220,10 @@ supply-ramp: netlists layouts
 	            if (!(pair[1] in seen)) { seen[pair[1]] = 1; names[++total] = pair[1] } \
 	            value[pair[1], corner] = pair[2] } } \
 	    END { printf "%-20s", "figure"; \
-	        for (c = 1; c <= count; c++) printf "%14s", corners[c]; print ""; \
+	        for (c = 1; c <= count; c++) printf "%15s", corners[c]; print ""; \
 	        for (f = 1; f <= total; f++) { printf "%-20s", names[f]; \
-	            for (c = 1; c <= count; c++) printf "%14s", value[names[f], corners[c]]; \
-	            print "" } }' $(CORNERS:%=build/records/$@.%.log)
+	            for (c = 1; c <= count; c++) printf "%15s", value[names[f], corners[c]]; \
+	            print "" } }' $(RAMP_CORNERS:%=build/records/$@.%.log)
 
 # Every bench once at each crossing of the specification's ranges that the
 # locked corners leave out, JOBS runs at a time.
