@@ -876,7 +876,7 @@ The peak clamp current of the same runs is given below.
      - 1.10 uA
 
 The fastest ramp of the set that draws at most 1 mA of supply current, with
-every slower ramp of the set doing the same, is 25 us at every corner. The
+every slower ramp of the set doing the same, is 25 us at every locked corner. The
 20 us ramp still draws 16.5 mA (fast_hot) to 204 mA (slow_cold), so the
 firing ramp lies between 20 us and 25 us. slow_cold, with the longest RC,
 draws the most from 10 us to 20 us, and fast_hot, with the shortest, the
@@ -916,6 +916,196 @@ The charge is 50 to 70 times the 0.2 uC of a 2 kV zap. At every corner the
 supply and clamp currents fell below 10% of their peaks before the end of
 the run. The clamp and bus metal has not been checked against this current
 and duration.
+
+The record was also run at the five crossings of records/crossings.toml
+(note 13) with ``make supply-ramp-crossings``. That configuration includes
+records/sweeps.toml, so its corners see the record benches, and the target
+runs two corners at a time. As above, pad_devices and clamp_n are extracted
+and the rest comes from schematics. The peak supply current of each ramp
+time at the crossings is given below.
+
+.. list-table:: Peak supply current against ramp time at the crossings
+   :header-rows: 1
+
+   * - Ramp, 0 V to VDD
+     - slow_hot
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+     - fast_cold
+   * - 2 us
+     - 2.13 A
+     - 2.49 A
+     - 2.36 A
+     - 3.21 A
+     - 3.57 A
+   * - 5 us
+     - 2.09 A
+     - 1.60 A
+     - 1.78 A
+     - 3.13 A
+     - 2.89 A
+   * - 10 us
+     - 1.11 A
+     - 120 mA
+     - 165 mA
+     - 2.34 A
+     - 637 mA
+   * - 15 us
+     - 201 mA
+     - 28.9 mA
+     - 28.5 uA
+     - 873 mA
+     - 133 mA
+   * - 20 us
+     - 88.3 mA
+     - 727 uA
+     - 4.94 uA
+     - 303 mA
+     - 389 uA
+   * - 25 us
+     - 34.9 mA
+     - 11.3 uA
+     - 4.01 uA
+     - 114 mA
+     - 16.1 uA
+   * - 30 us
+     - 225 uA
+     - 4.62 uA
+     - 3.37 uA
+     - 63.9 mA
+     - 3.90 uA
+   * - 50 us
+     - 1.63 uA
+     - 2.33 uA
+     - 2.03 uA
+     - 4.66 mA
+     - 2.31 uA
+   * - 100 us
+     - 0.79 uA
+     - 1.36 uA
+     - 0.97 uA
+     - 2.30 uA
+     - 1.07 uA
+
+The peak clamp current of the same runs is given below.
+
+.. list-table:: Peak clamp current against ramp time at the crossings
+   :header-rows: 1
+
+   * - Ramp, 0 V to VDD
+     - slow_hot
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+     - fast_cold
+   * - 2 us
+     - 2.13 A
+     - 2.48 A
+     - 2.36 A
+     - 3.21 A
+     - 3.57 A
+   * - 5 us
+     - 2.08 A
+     - 1.59 A
+     - 1.78 A
+     - 3.13 A
+     - 2.88 A
+   * - 10 us
+     - 1.10 A
+     - 120 mA
+     - 165 mA
+     - 2.32 A
+     - 632 mA
+   * - 15 us
+     - 201 mA
+     - 28.9 mA
+     - 3.48 uA
+     - 866 mA
+     - 133 mA
+   * - 20 us
+     - 88.3 mA
+     - 718 uA
+     - 2.57 uA
+     - 303 mA
+     - 2.93 uA
+   * - 25 us
+     - 34.9 mA
+     - 7.12 uA
+     - 2.06 uA
+     - 114 mA
+     - 2.35 uA
+   * - 30 us
+     - 220 uA
+     - 2.79 uA
+     - 1.70 uA
+     - 63.9 mA
+     - 1.96 uA
+   * - 50 us
+     - 1.07 uA
+     - 1.58 uA
+     - 1.02 uA
+     - 4.66 mA
+     - 1.17 uA
+   * - 100 us
+     - 0.51 uA
+     - 0.99 uA
+     - 0.45 uA
+     - 1.63 uA
+     - 0.51 uA
+
+The fastest ramp of the set that draws at most 1 mA of supply current is
+30 us at slow_hot, 20 us at fast_hot_low and fast_cold, 15 us at
+slow_cold_bcs and 100 us at fast_hot_wcs. fast_hot_wcs sets the limit. Its
+fast transistors at 3.6 V and 85 C meet the long detector RC of the wcs
+passives, so the clamps still carry 63.9 mA at a 30 us ramp and 4.66 mA at
+50 us. Only the 100 us ramp stays below 1 mA there (2.30 uA, the
+ramp_current figure of that crossing in note 13). Over the locked corners
+and the crossings the fastest ramp that draws at most 1 mA is therefore
+100 us, and the firing ramp at fast_hot_wcs lies between 50 us and 100 us,
+which the set does not resolve. The crossings with bcs passives, whose RC is
+the shortest, draw less than 1 mA down to 20 us or 15 us.
+
+The hot plug at the crossings is given below.
+
+.. list-table:: Hot plug through 0.1 Ohm at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - slow_hot
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+     - fast_cold
+   * - Peak supply current
+     - 1.91 A
+     - 2.23 A
+     - 2.09 A
+     - 2.85 A
+     - 3.13 A
+   * - Peak clamp current
+     - 1.91 A
+     - 2.23 A
+     - 2.09 A
+     - 2.85 A
+     - 3.13 A
+   * - Time above 10% of the peak
+     - 7.06 us
+     - 4.13 us
+     - 4.70 us
+     - 9.25 us
+     - 6.34 us
+   * - Charge through the clamps
+     - 10.2 uC
+     - 6.69 uC
+     - 7.35 uC
+     - 18.7 uC
+     - 13.9 uC
+
+fast_cold draws the highest peak (3.13 A) and fast_hot_wcs the largest
+charge (18.7 uC, 94 times that of a 2 kV zap). The longest time above 10% of
+the peak is still that of slow_cold (9.35 us). The currents fell below 10%
+of their peaks before the end of the run at every crossing.
 
 The runs cap the step at 0.5 us, or at a twentieth of a faster ramp, and at
 100 ns in the hot plug. A rerun of the 10 us to 30 us ramps and the hot plug
