@@ -152,9 +152,9 @@ that the table names.
      - 2 kV
      - pad voltage above 7 V at 2 kV, section 5
    * - Supply ramp time, 0 V to VDD
-     - 25 us
+     - 100 us
      -
-     - faster ramps fire the clamps, section 3.1
+     - faster ramps can fire the clamps, section 3.1
 
 The three corners are typical (tt, 3.3 V, 27 C, the kit's nominal metal
 resistance), slow_cold (ss, 3.0 V, -40 C, wcs passives, high-end metal
@@ -173,46 +173,96 @@ Both rail clamps are triggered by the rise rate of VDD, so a supply that comes
 up too fast turns them on as an ESD event would. The supply must therefore
 ramp from 0 V to VDD no faster than the limit below, or the supply and its
 board must carry the current given for the faster ramps. The figures come
-from ``make supply-ramp`` (benches/records/supply_ramp.sp), with pad_devices
-and clamp_n extracted, the rest from schematics. Each ramp is driven through
-the package pin of the HBM fixture (0.2 Ohm, 2 nH, 0.5 pF to ground), and the
-ramps tested are 2, 5, 10, 15, 20, 25, 30, 50 and 100 us. The limit is the
-fastest ramp tested that draws at most 1 mA of supply current while every
-slower ramp does the same, as given in the table below.
+from ``make supply-ramp`` at the three corners and from
+``make supply-ramp-crossings`` at the five crossings of the specification's
+ranges that the corners leave out (benches/records/supply_ramp.sp in both),
+with pad_devices and clamp_n extracted, the rest from schematics. Each ramp
+is driven through the package pin of the HBM fixture (0.2 Ohm, 2 nH, 0.5 pF
+to ground), and the ramps tested are 2, 5, 10, 15, 20, 25, 30, 50 and
+100 us.
+
+The limit is the fastest ramp tested that draws at most 1 mA of supply
+current at every corner and crossing, while every slower ramp does the same.
+It is 100 us, set by the crossing fast_hot_wcs, where the next faster ramp
+(50 us) draws 4.66 mA. The 1 mA point of that crossing lies between 50 us
+and 100 us, which the ramps tested do not resolve. The fastest ramp that
+draws at most 1 mA at each corner and crossing is given in the table below,
+with the peak supply current of that ramp and of the next faster one. The
+metal resistance of the path resistors follows the passives, high-end with
+wcs and low-end with bcs.
 
 .. list-table:: Supply ramp limit
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 18 26 14 14 14 14
 
-   * - Quantity
-     - typical
-     - slow_cold
-     - fast_hot
-   * - Fastest ramp drawing at most 1 mA
+   * - Corner
+     - Transistors, VDD, temperature, passives
+     - Fastest ramp at most 1 mA
+     - Peak supply current
+     - Next faster ramp
+     - Peak supply current
+   * - typical
+     - tt, 3.3 V, 27 C, typical
      - 25 us
-     - 25 us
-     - 25 us
-   * - Peak supply current at a 25 us ramp
      - 72.4 uA
-     - 472 uA
-     - 253 uA
-   * - Peak supply current at a 20 us ramp
+     - 20 us
      - 68.8 mA
+   * - slow_cold
+     - ss, 3.0 V, -40 C, wcs
+     - 25 us
+     - 472 uA
+     - 20 us
      - 204 mA
+   * - fast_hot
+     - ff, 3.6 V, 85 C, bcs
+     - 25 us
+     - 253 uA
+     - 20 us
      - 16.5 mA
-   * - Peak supply current at a 10 us ramp
-     - 1.02 A
-     - 1.73 A
-     - 265 mA
+   * - slow_hot
+     - ss, 3.0 V, 85 C, wcs
+     - 30 us
+     - 225 uA
+     - 25 us
+     - 34.9 mA
+   * - fast_hot_low
+     - ff, 3.0 V, 85 C, bcs
+     - 20 us
+     - 727 uA
+     - 15 us
+     - 28.9 mA
+   * - slow_cold_bcs
+     - ss, 3.0 V, -40 C, bcs
+     - 15 us
+     - 28.5 uA
+     - 10 us
+     - 165 mA
+   * - fast_hot_wcs
+     - ff, 3.6 V, 85 C, wcs
+     - 100 us
+     - 2.30 uA
+     - 50 us
+     - 4.66 mA
+   * - fast_cold
+     - ff, 3.6 V, -40 C, bcs
+     - 20 us
+     - 389 uA
+     - 15 us
+     - 133 mA
+
+Faster ramps draw up to 2.34 A at 10 us (fast_hot_wcs) and 3.57 A at 2 us
+(fast_cold).
 
 A hot plug, in which the supply is switched onto the die in 10 ns through
 0.1 Ohm and the same package pin, fires both clamps. The current through
 them is given in the table below, from the same run and with the same
 sources. The time is counted from the first rise of the supply current
 through 10% of its peak to its last fall through that level. The charge is
-50 to 70 times that of a 2 kV HBM zap (0.2 uC). The clamp and bus metal has
-not been checked against this current and duration, so a hot plug is not
-rated.
+50 to 70 times that of a 2 kV HBM zap (0.2 uC). At the crossings
+(``make supply-ramp-crossings``) the peak reaches 3.13 A (fast_cold) and the
+charge 18.7 uC (fast_hot_wcs), 94 times that of the zap. The clamp and bus
+metal has not been checked against this current and duration, so a hot plug
+is not rated.
 
 .. list-table:: Hot plug through 0.1 Ohm
    :header-rows: 1
@@ -720,8 +770,8 @@ The items below are not built or not covered.
   its PS and ND peak errors and its PS waveform are not built.
 * The pad capacitance with every metal at its specified maximum (623.9 fF at
   slow_hot, section 6) is recorded and not held.
-* The rail clamps fire on supply ramps faster than 25 us, and a hot plug is
-  not rated (section 3.1).
+* The rail clamps can fire on supply ramps faster than 100 us, and a hot
+  plug is not rated (section 3.1).
 * Ratings beyond the operating range of section 3 are not characterised.
 * The model does not cover the clamp gate turn-on, the rail capacitance, CDM
   or a powered zap (section 7).
