@@ -142,6 +142,11 @@ nd_peak, whose worst figures are 8.73 V and 8.89 V with slow transistors at
 85 C. The pad capacitance and the PS, NS, PD and ND pad voltages are also
 highest there, and that case is held by pad_cap_slow_hot, the slow-hot
 corner of pad_devices_hc.toml and the slow_hot pad voltage rows.
+The supply ramp record was run at the crossings too
+(`make supply-ramp-crossings`, mixed). The fastest ramp that draws at most
+1 mA is 25 us at the locked corners but 100 us at fast_hot_wcs (ff, 3.6 V,
+85 C, wcs passives), where a 50 us ramp draws 4.66 mA, so the datasheet
+states 100 us.
 
 signoff/pending lists every open row and every part not built yet.
 
@@ -178,6 +183,7 @@ The records below run outside CI, each from its make target.
 |---|---|---|
 | `make records` | pad device drop at 1.33 A and the HBM level sweep, three corners | doc/design_notes.rst, section 6 |
 | `make supply-ramp` | peak supply and clamp current of ramps from 2 us to 100 us, the fastest ramp drawing at most 1 mA and a 10 ns hot plug through 0.1 Ohm, three corners | doc/design_notes.rst, section 18, and doc/datasheet.rst, section 3.1 |
+| `make supply-ramp-crossings` | the same record at the five corner crossings, two at a time | doc/design_notes.rst, section 18, and doc/datasheet.rst, section 3.1 |
 | `make crossings` | every bench once at the five corner crossings | doc/design_notes.rst, section 13 |
 | `make hd-check` | hd at typical with reltol 1e-5 and a 0.25 ns step | doc/design_notes.rst, section 14 |
 | `make cap-max` | pad capacitance with the nominal wiring scaled by 1.23, the largest ratio of maximum to target metal capacitance in the kit's process specification, at four corners | doc/design_notes.rst, section 19, and doc/datasheet.rst, section 6 |
