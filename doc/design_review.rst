@@ -113,8 +113,8 @@ Each case below was found by reading the plan against the specification and the 
    * - C3
      - The rail clamps fire on any supply ramp faster than about 25 us (1.85 A at a 10 us ramp, slow_cold), and a hot plug through 0.1 Ohm holds them at 2.5 A for about 7 us.
      - medium
-     - Not changed in the circuit. The fastest ramp that draws at most 1 mA (25 us at every corner) and the hot plug are recorded and stated as application limits in the datasheet. Shortening the detector RC and checking the clamp metal against the hot plug are left to the drawing of the rail clamp.
-     - ``make supply-ramp``, design notes section 18, datasheet section 3.1
+     - Not changed in the circuit. The fastest ramp that draws at most 1 mA (25 us at the locked corners, 100 us over the crossings, set by fast_hot_wcs) and the hot plug are recorded and stated as application limits in the datasheet. Shortening the detector RC and checking the clamp metal against the hot plug are left to the drawing of the rail clamp.
+     - ``make supply-ramp``, ``make supply-ramp-crossings``, design notes section 18, datasheet section 3.1
    * - C4
      - Rows run with pad_devices and clamp_n extracted and clamp_p, trigger_n and trigger_p from their schematics were called extracted, while the sign-off report called them met on the schematic.
      - medium
