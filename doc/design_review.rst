@@ -135,3 +135,18 @@ Each case below was found by reading the plan against the specification and the 
      - medium
      - Judged on the kit's own high-capacitance extraction. TopMetal1 under the opening alone gave back 0.7 fF, because its inner edge then fringes to the substrate, so the whole TopMetal1 of the pad went instead (design notes, sections 16 and 19). The bound with every metal at its maximum is recorded, 623.9 fF, and not held by a row.
      - pad_devices_hc.toml, ``make cap-max``
+   * - E1
+     - The threshold fixture doubled the CPU time of every HBM deck. Each zap, hbm_ps and hbm_nd run carried a second clamp_n (400 extracted devices) and clamp_p for the DC sweep of the thresholds, evaluated at every step of the transients, and a clean CI run took 153 CPU minutes on one machine of the kind.
+     - high
+     - The fixture sits in an ``.if`` block that the deck drops by alterparam and reset after the sweep, so the thresholds are still measured in the same run on the same cells. The HBM and zap decks also solve with KLU, each zap ends at 100 ns and the hd run at 2 us. Every figure of the sign-off report stayed within 0.03% (design notes, section 23).
+     - ``make cpu-profile``, the ten largest runs printed by .ci/run, the CI run on two cores
+   * - E2
+     - The path resistors counted the cuts of the wider drawing. Rroute counted 783 contacts and 648 of each via where the 52-finger MN_PAD has 754 and 624, MP_PAD's sources, ring and bar were stale too, and the pad's TopMetal2 was left out, so Rroute read 7 mOhm low at the high-end metal.
+     - medium
+     - Every count is a named parameter, measured on the built GDS by layout/count_cuts.py. The end straps count as half and Rroute adds the pad's TopMetal2. The zap rows were rerun at slow_cold and at the slow-hot crossing, and every row still holds (design notes, section 22).
+     - ``make check-cuts``, the zap rows at slow_cold and slow-hot
+   * - E3
+     - The lock named its out-of-reach records as sentences, which signoff reads as files, so ps_peak and nd_peak could not stand at a release.
+     - medium
+     - The lock names three records under records/attempts/, written from design notes 10 and 11. The sign-off report shows both rows as unmet and out of reach.
+     - the spec group of ``signoff run signoff/esd_pad.toml``
