@@ -561,21 +561,130 @@ holds the figure recorded at its own corner, and the record prints them as
 missed.
 
 The first crossing run of the model bench, which was added after the
-crossings of the earlier drawing, stopped at slow_cold_bcs twice. Its PS
-current ramp stopped at 0.85 ns with "timestep too small" at the clamp_n
-source node. A 50 ps step cap in place of 0.2 ns ran that case, but then
-stopped the planted fault wide_pad_devices at fast_hot 19.2 ns into the same
-ramp, so the fault was not caught in a CI run. Run as decks on their own, the
-ramp passed or stopped by step cap in no order (20 ps stopped both cases,
-35 ps and 70 ps ran both, and 50 ps with gear held to second order still
-stopped the fault), so the convergence of this ramp is fragile. The cap is
-now 70 ps, which ran the ramp at the three locked
-corners, the five crossings and the fault at all three corners. The fit
-then found no off-state law at slow_cold_bcs, because the pad leakage of
-slow devices at -40 C is -0.17 pA to -0.21 pA over the whole sweep, the
-conductances of ngspice itself, with no zero crossing. A leakage no larger
-than the fit's 1 pA floor is now taken as none, which tests/fit/run checks
-with that table, and a one-signed leakage 30 times larger is still refused.
+crossings of the earlier drawing, stopped at slow_cold_bcs. Its PS current
+ramp stopped at 0.85 ns with "timestep too small" at the clamp_n source node.
+The step cap of the ramp decided which cases stopped, with no order to it.
+A 0.2 ns cap stopped slow_cold_bcs, 50 ps stopped the planted fault
+wide_pad_devices at fast_hot 19.2 ns into the ramp (pad cell VSS named), and
+20 ps stopped both.
+
+The cause was the 0 V source that tied each die's return pin to ground. The
+ramp current leaves the die and comes back into it, so that source carried
+no current, yet its branch current is an unknown that ngspice's Newton test
+holds to reltol times its value plus abstol, which is 1 pA here. The
+currents that cancel in it are near an ampere, so a step converged only when
+the nearby VSS-side nodes settled far inside vntol, and ngspice named those
+millivolt nodes (the clamp_n source, the pad cell VSS). The failing steps
+failed at every step size down to 1e-22 s. At slow_cold_bcs, abstol set to
+1e-15 stopped the old deck at 76 ps with the ND ground source's own branch
+named, and abstol set to 1e-9 ran it with the 0.2 ns cap.
+
+The die's return pin is now ground itself (VSS in the PS ramp, VDD in the ND
+ramp), and the current is read from the sense source in series with each
+current source, which carries the whole ramp. No tolerance or option of the
+sign-off is changed (gear, reltol 1e-4), and the step cap stays at 70 ps for
+the number of curve points. With abstol set to 1e-15 the new deck still runs
+at slow_cold_bcs and with the fault at fast_hot. The table below gives the
+ramp run as a deck on its own with its step cap edited, at the locked corners,
+at the crossings and with the fault applied. Every run reached 20 ns.
+
+.. list-table:: Current ramp runs by step cap, pad_devices and clamp_n extracted
+   :header-rows: 1
+
+   * - Corner
+     - 35 ps
+     - 70 ps
+     - 140 ps
+   * - typical
+     - ran
+     - ran
+     - ran
+   * - slow_cold
+     - ran
+     - ran
+     - ran
+   * - fast_hot
+     - ran
+     - ran
+     - ran
+   * - slow_hot
+     - ran
+     - ran
+     - ran
+   * - fast_hot_low
+     - ran
+     - ran
+     - ran
+   * - slow_cold_bcs
+     - ran
+     - ran
+     - ran
+   * - fast_hot_wcs
+     - ran
+     - ran
+     - ran
+   * - fast_cold
+     - ran
+     - ran
+     - ran
+   * - wide_pad_devices, typical
+     - ran
+     - ran
+     - ran
+   * - wide_pad_devices, slow_cold
+     - ran
+     - ran
+     - ran
+   * - wide_pad_devices, fast_hot
+     - ran
+     - ran
+     - ran
+
+With the ground source, every case of the table ran except slow_cold_bcs at
+140 ps, which stopped at 0.85 ns. The cases that stopped before (0.2 ns and
+20 ps at slow_cold_bcs, 50 ps and 20 ps with the fault at fast_hot) now run
+as well. Newton no longer fails, so the step is set by the cap and the
+truncation error alone. The ramp deck with the fault at fast_hot took 17 s of
+CPU time at 70 ps against 321 s before, and the whole model bench at typical
+takes about 0.63 of its former CPU time (42 s against 67 s on one machine).
+
+The table below gives the model rows at the locked corners before and after
+the change (``signoff sim signoff/esd_pad.toml model --corner typical``).
+
+.. list-table:: Model rows before and after the grounded return pin
+   :header-rows: 1
+
+   * - Corner
+     - ps_error_pct
+     - Model PS peak
+     - cap_max_ff
+   * - typical
+     - 0.113% to 0.124%
+     - 7.9247 V to 7.9256 V
+     - 552.12 fF, unchanged
+   * - slow_cold
+     - 0.085%, unchanged
+     - 8.5741 V, unchanged
+     - 558.23 fF, unchanged
+   * - fast_hot
+     - 0.151% to 0.161%
+     - 7.5614 V to 7.5622 V
+     - 546.46 fF, unchanged
+
+The model's PS peak moves by 0.9 mV at most. The ramp is now sampled at the
+cap alone, with no added points where failed Newton steps used to cut the
+step, and the clamp law is fitted over those points. At the crossings
+ps_error_pct moves by 0.01 points at most, and the worst model_agreement and
+model_cap figures given above hold. The wide_pad_devices fault still runs
+through at the three locked corners and fails model_cap with 1583.5, 1601.8
+and 1566.5 fF.
+
+Once the ramp ran at slow_cold_bcs, the fit found no off-state law there,
+because the pad leakage of slow devices at -40 C is -0.17 pA to -0.21 pA over
+the whole sweep, the conductances of ngspice itself, with no zero crossing.
+A leakage no larger than the fit's 1 pA floor is now taken as none, which
+tests/fit/run checks with that table, and a one-signed leakage 30 times
+larger is still refused.
 
 14. HD convergence
 ==================
