@@ -75,8 +75,8 @@ named CI is `signoff run` of each configuration, started by `make test` in
 | protect, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.34 V | slow_cold | CI | mixed | met |
 | pad_cap, 100 MHz, 0 V to VDD | at most 600 fF | 559.3 fF | slow_cold | CI | extracted | met |
 | pad_cap_flatness | at most 10% | 6.14% | fast_hot | CI | extracted | met |
-| ps_peak, PS pad to VSS at 2 kV | at most 7 V | 8.57 V | slow_cold | CI | mixed | out of reach (7.92 V typical, 7.55 V fast_hot) |
-| nd_peak, ND VDD to pad at 2 kV | at most 7 V | 8.68 V | slow_cold | CI | mixed | out of reach (8.22 V typical, 7.88 V fast_hot) |
+| ps_peak, PS pad to VSS at 2 kV | at most 7 V | 8.59 V | slow_cold | CI | mixed | out of reach (7.93 V typical, 7.56 V fast_hot) |
+| nd_peak, ND VDD to pad at 2 kV | at most 7 V | 8.69 V | slow_cold | CI | mixed | out of reach (8.23 V typical, 7.89 V fast_hot) |
 | nclamp_on | at least 500 ns | 620 ns | fast_hot | CI | mixed, mismatch | met |
 | pclamp_on | at least 500 ns | 762 ns | slow_cold | CI | mixed, mismatch | met |
 | ramp_current, 0.1 ms ramp | at most 100 uA | 1.55 uA | fast_hot | CI | mixed, mismatch | met |
@@ -84,7 +84,7 @@ named CI is `signoff run` of each configuration, started by `make test` in
 | pad_leakage, 85 C | at most 20 nA | 11.6 nA | fast_hot | CI | extracted | met |
 | hd2 (stretch) | at most -70 dBc | -92.0 dBc | fast_hot | CI | mixed | met |
 | hd3 (stretch) | at most -70 dBc | -101.4 dBc | fast_hot | CI | mixed | met |
-| model_agreement, model PS peak against transistors | at most 10% | 0.15% | fast_hot | CI | model against mixed | met |
+| model_agreement, model PS peak against transistors | at most 10% | 0.16% | fast_hot | CI | model against mixed | met |
 
 The project's own configurations add the rows below, from the same run. The
 pad voltage rows exist because the rail rows alone cannot see a weakened pad
@@ -101,13 +101,15 @@ voltage and the pad capacitance.
 | pad_cap of the drawn pad_devices alone (pad_devices.toml) | at most 600 fF | 559.3 fF | slow_cold | CI | extracted | met, DRC and LVS clean |
 | pad_cap on the high-capacitance extraction (pad_devices_hc.toml) | at most 600 fF | 597.6 fF | slow_hot (ss, 3.0 V, 85 C) | CI | high C | met, 584.6, 590.3, 579.4 fF at the locked corners |
 | clamp_n_drop, 0.67 A, gate on drain (clamp_n.toml) | at most 3 V | 1.82 V | slow_cold | CI | extracted clamp_n | met, DRC and LVS clean |
-| ps_pad, PS zap, pad to VSS | 8.19, 8.67, 7.92, 8.84 V | 7.92, 8.57, 7.55, 8.73 V | each corner | CI | mixed | met |
-| ns_pad, NS zap, VSS to pad | 6.22, 6.45, 6.04, 6.60 V | 6.05, 6.42, 5.79, 6.57 V | each corner | CI | mixed | met |
-| pd_pad, PD zap, pad to VDD | 5.94, 6.34, 5.74, 6.45 V | 5.75, 6.31, 5.46, 6.42 V | each corner | CI | mixed | met |
-| nd_pad, ND zap, VDD to pad | 8.47, 8.77, 8.22, 8.99 V | 8.22, 8.68, 7.88, 8.89 V | each corner | CI | mixed | met |
+| ps_pad, PS zap, pad to VSS | 8.19, 8.67, 7.92, 8.84 V | 7.929, 8.588, 7.557, 8.754 V | each corner | CI | mixed | met |
+| ns_pad, NS zap, VSS to pad | 6.22, 6.45, 6.04, 6.60 V | 6.057, 6.441, 5.799, 6.588 V | each corner | CI | mixed | met |
+| pd_pad, PD zap, pad to VDD | 5.94, 6.34, 5.74, 6.45 V | 5.759, 6.335, 5.467, 6.436 V | each corner | CI | mixed | met |
+| nd_pad, ND zap, VDD to pad | 8.47, 8.77, 8.22, 8.99 V | 8.227, 8.694, 7.889, 8.905 V | each corner | CI | mixed | met |
 
 Corners in the last four rows are given in the order typical, slow_cold,
-fast_hot and slow_hot. The clamp_n_drop figure leaves out the cell's drawn
+fast_hot and slow_hot. PD at slow_cold keeps 4.7 mV and NS 8.8 mV of their
+limits, so these rows bind any change that adds resistance to the pad cell's
+paths. The clamp_n_drop figure leaves out the cell's drawn
 metal resistance (47 mOhm and 43 mOhm nominal), which adds about 60 mV.
 
 The pad capacitance holds 600 fF on the kit's high-capacitance extraction
@@ -122,24 +124,26 @@ the capacitance budget and the attempts.
 The PS and ND peaks are set by the bulk resistance that the kit's sg13_hv
 card places in series with every drain junction, and the specification's
 lock records ps_peak and nd_peak as out of reach within the 600 fF of
-pad_cap. The pad devices were narrowed by two fingers each for the margin on
-the high-capacitance extraction, and the path resistors now follow the
-corner's metal, so the present figures (8.57 V and 8.68 V at slow_cold) are
-above the best of the recorded attempts (8.26 V and 8.36 V, note 10). The
-table below gives the highest HBM level whose peak still holds the 7 V of
-ps_peak and nd_peak, beside the 2 kV figures (`make hbm-sweep`, mixed).
+pad_cap. Its three attempt records are in records/attempts/. The pad
+devices were narrowed by two fingers each for the margin on the
+high-capacitance extraction, and the path resistors now follow the corner's
+metal and the cuts counted on the drawing, so the present figures (8.59 V
+and 8.69 V at slow_cold) are above the best of the recorded attempts
+(8.26 V and 8.36 V, note 10). The table below gives the highest HBM level
+whose peak still holds the 7 V of ps_peak and nd_peak, beside the 2 kV
+figures (`make hbm-sweep`, mixed).
 
 | Mode | typical | slow_cold | fast_hot | Peak at 2 kV, worst |
 |---|---|---|---|---|
-| PS, pad to VSS | 1671 V | 1515 V | 1788 V | 8.57 V at slow_cold |
-| ND, VDD to pad | 1601 V | 1484 V | 1694 V | 8.68 V at slow_cold |
+| PS, pad to VSS | 1671 V | 1515 V | 1788 V | 8.59 V at slow_cold |
+| ND, VDD to pad | 1601 V | 1484 V | 1694 V | 8.69 V at slow_cold |
 
 The crossings that the locked corners leave out (slow and fast transistors
 at both ends of the temperature and supply ranges, and each against the other
 corner of the passives) were run once, mixed (`make crossings`,
 doc/design_notes.rst, section 13). Every row holds there except ps_peak and
-nd_peak, whose worst figures are 8.73 V and 8.89 V with slow transistors at
-85 C. The pad capacitance and the PS, NS, PD and ND pad voltages are also
+nd_peak, whose worst figures are 8.75 V and 8.90 V with slow transistors at
+85 C (the slow_hot rows of the CI run). The pad capacitance and the PS, NS, PD and ND pad voltages are also
 highest there, and that case is held by pad_cap_slow_hot, the slow-hot
 corner of pad_devices_hc.toml and the slow_hot pad voltage rows.
 The supply ramp record was run at the crossings too
@@ -163,11 +167,12 @@ gives the number of rows met, missed and not judged at typical. A missed row
 does not stop `make`, which counts it and goes on to the next bench. A bench
 that errs, leaves a figure unmeasured or prints a line that benches/summary.py
 can't read stops it. From a clean clone, `make SIM_JOBS=2` took 15 min 0 s
-(24.5 min of CPU) on a machine with 8 cores and ended with 17 rows met, 2
-missed (ps_peak and nd_peak) and 14 not judged at typical. `make test` is
-the CI check: it builds from source, runs the tests of the bench
-measurements, the model fit, the model, the bench summary and the CPU
-profiler, and then `signoff run` on each configuration in signoff/ (esd_pad,
+(24.5 min of CPU) on a machine with 8 cores, before the threshold fixture
+left the transients, and ended with 17 rows met, 2 missed (ps_peak and
+nd_peak) and 14 not judged at typical. `make test` is the CI check: it
+builds from source, runs the tests of the bench measurements, the model
+fit, the model, the bench summary, the CPU profiler and the cut counts of
+the path resistors against the drawn GDS, and then `signoff run` on each configuration in signoff/ (esd_pad,
 pad_devices, pad_devices_hc and clamp_n). Before the sign-off it extracts
 the pad cell a second time in the kit's high-capacitance style into
 build/extracted/ for pad_devices_hc.
@@ -189,6 +194,7 @@ The records below run outside CI, each from its make target.
 | `make cap-max` | pad capacitance with the nominal wiring scaled by 1.23, the largest ratio of maximum to target metal capacitance in the kit's process specification, at four corners | doc/design_notes.rst, section 19, and doc/datasheet.rst, section 6 |
 | `make plots` | datasheet plots of the pad capacitance, the PS zap, the peak against HBM level and both drawn cells | doc/plots/, doc/datasheet.rst |
 | `make plot-layouts` | the layout plots alone, with the ring detail of pad_devices | doc/plots/, doc/datasheet.rst |
+| `make hot-metal` | the zap at the slow-hot crossing with the path metal 23% above its high end | doc/design_notes.rst, section 22 |
 | `make cpu-profile` | CPU seconds of each run folder of the esd_pad sign-off, largest first, with the core count, the wall time and the total CPU time | build/cpu_profile/esd_pad.profile |
 
 `make plots` runs `make hbm-sweep` and the model bench at the three corners,
@@ -240,8 +246,9 @@ PDK_ROOT (default /opt/pdk).
 | xschem | netlists of the leaf cells |
 | magic | both layouts, from layout/*.tcl |
 | ngspice | every bench, with the kit's OSDI models |
-| python3 | tests of the bench measurements, the fit, the model, the bench summary and the CPU profiler (tests/*/run), the model bench's fit, the bench summary of `make`, the CPU profiler (benches/cpu_profile.py) and the venv of `make plots` |
+| python3 | tests of the bench measurements, the fit, the model, the bench summary, the cut counter and the CPU profiler (tests/*/run), the model bench's fit, the bench summary of `make`, the CPU profiler (benches/cpu_profile.py) and the venv of `make plots` |
 | iverilog, vvp | Icarus Verilog 13, the SystemVerilog model of the pad, its tests and the model bench |
+| $PYTHON_EXE | a Python with the klayout module (default /opt/eda/bin/python3), for layout/count_cuts.py, which counts the cuts of the path resistors on the drawn GDS |
 | make, sed, grep, awk, patch | build and planted faults |
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
@@ -249,8 +256,9 @@ SIGNOFF OPEN has every failure on the pending list.
 
 ## 6. Verdict
 
-ps_peak and nd_peak are not met (8.57 V and 8.68 V at slow_cold against
-7 V, out of reach in the specification's lock), and the CDM bench, the
+ps_peak and nd_peak are not met (8.59 V and 8.69 V at slow_cold against
+7 V, out of reach in the specification's lock, each with three recorded
+attempts), and the CDM bench, the
 negative-swing pad and the model's error rows are not built, so the design
 is not signed off. signoff/pending lists these five items and nothing else.
 pad_devices, pad_devices_hc and clamp_n end in SIGNOFF PASS.
