@@ -345,18 +345,18 @@ in .ci/run on a clean clone.
      - met
    * - ps_peak, PS pad to VSS at 2 kV
      - at most 7 V
-     - 8.57 V
+     - 8.59 V
      - slow_cold
      - mixed
      - CI
-     - out of reach (7.92 V typical, 7.55 V fast_hot)
+     - out of reach (7.93 V typical, 7.56 V fast_hot)
    * - nd_peak, ND VDD to pad at 2 kV
      - at most 7 V
-     - 8.68 V
+     - 8.69 V
      - slow_cold
      - mixed
      - CI
-     - out of reach (8.22 V typical, 7.88 V fast_hot)
+     - out of reach (8.23 V typical, 7.89 V fast_hot)
    * - nclamp_on, clamp_n gate above threshold after the edge
      - at least 500 ns
      - 620 ns
@@ -408,7 +408,7 @@ in .ci/run on a clean clone.
      - met
    * - model_agreement, PS peak of the model against the transistors
      - at most 10%
-     - 0.15%
+     - 0.16%
      - fast_hot
      - model against mixed
      - CI
@@ -450,28 +450,28 @@ The project adds the rows below to its own configurations.
      - met
    * - ps_pad, PS zap, pad to VSS
      - 8.19, 8.67, 7.92, 8.84 V
-     - 7.92, 8.57, 7.55, 8.73 V
+     - 7.929, 8.588, 7.557, 8.754 V
      - each corner
      - mixed
      - CI
      - met
    * - ns_pad, NS zap, VSS to pad
      - 6.22, 6.45, 6.04, 6.60 V
-     - 6.05, 6.42, 5.79, 6.57 V
+     - 6.057, 6.441, 5.799, 6.588 V
      - each corner
      - mixed
      - CI
      - met
    * - pd_pad, PD zap, pad to VDD
      - 5.94, 6.34, 5.74, 6.45 V
-     - 5.75, 6.31, 5.46, 6.42 V
+     - 5.759, 6.335, 5.467, 6.436 V
      - each corner
      - mixed
      - CI
      - met
    * - nd_pad, ND zap, VDD to pad
      - 8.47, 8.77, 8.22, 8.99 V
-     - 8.22, 8.68, 7.88, 8.89 V
+     - 8.227, 8.694, 7.889, 8.905 V
      - each corner
      - mixed
      - CI
@@ -537,12 +537,12 @@ hbm-sweep``, pad_devices and clamp_n extracted, the rest from schematics).
      - 1671 V
      - 1515 V
      - 1788 V
-     - 7.92, 8.57, 7.55 V
+     - 7.93, 8.59, 7.56 V
    * - ND, VDD to pad
      - 1601 V
      - 1484 V
      - 1694 V
-     - 8.22, 8.68, 7.88 V
+     - 8.23, 8.69, 7.89 V
 
 The first plot below shows the PS zap at typical (pad, rail and both clamp
 gates, transistors and model), and the second the peak pad voltage against
@@ -711,21 +711,21 @@ agreement at each corner is given below.
      - cap_max_ff, model
      - cap_max_ff, extracted
    * - typical
-     - 7.916 V
-     - 7.925 V
-     - 0.11%
+     - 7.929 V
+     - 7.938 V
+     - 0.12%
      - 552.1 fF
      - 553.6 fF
    * - slow_cold
-     - 8.567 V
-     - 8.574 V
-     - 0.09%
+     - 8.588 V
+     - 8.595 V
+     - 0.08%
      - 558.2 fF
      - 559.3 fF
    * - fast_hot
-     - 7.550 V
-     - 7.561 V
-     - 0.15%
+     - 7.557 V
+     - 7.570 V
+     - 0.16%
      - 546.5 fF
      - 548.4 fF
 
@@ -746,14 +746,15 @@ PS peak of this design. It is not a model of CDM or of a powered zap.
 8. Not met and not built
 ========================
 
-ps_peak and nd_peak are not met. At 2 kV the pad reaches 8.57 V in the PS
-zap and 8.68 V in the ND zap at slow_cold (mixed, CI), against 7 V. Three
-recorded attempts on the drawn form (doc/design_notes.rst, section 10) show
+ps_peak and nd_peak are not met. At 2 kV the pad reaches 8.59 V in the PS
+zap and 8.69 V in the ND zap at slow_cold (mixed, CI), against 7 V. Three
+recorded attempts on the drawn form (records/attempts/ and
+doc/design_notes.rst, section 10) show
 that 7 V needs about 0.75 pF of extracted pad capacitance, above the 600 fF
 of pad_cap, so both rows are recorded as out of reach in
 signoff/esd_pad.limits.toml. The best figures of those attempts were 8.26 V
 and 8.36 V. The present ones are higher, because the path resistors now take
-the high-end metal at slow_cold and the pad devices gave up two fingers each
+the high-end metal at slow_cold and the cuts counted on the drawing, and the pad devices gave up two fingers each
 for the margin on the high-capacitance extraction. Both rows stay open in
 signoff/pending, and the pad holds 7 V up to the HBM levels of section 5.
 
