@@ -1491,3 +1491,199 @@ as a record of what the rows leave.
 
 The rail peak rises from 2.376 V to 2.436 V there, far inside the 7 V of
 protect.
+
+23. CPU time of the sign-off
+============================
+
+A clean CI run took 153 CPU minutes on one machine of the kind and 76 on
+another, and a machine with two cores would have needed about 80 of CI's
+120 minutes. ``make cpu-profile`` runs ``signoff run signoff/esd_pad.toml``
+under benches/cpu_profile.py, which charges the CPU time of every process to
+its run folder. The profile before the changes was taken on a clone of
+846f15a with the same profiler, and the one after on the present tree, one
+after the other on one machine with 8 cores and no other work running.
+
+The threshold fixture was half of every HBM deck. Its copies of clamp_n and
+clamp_p served only the DC sweep before the transients but were evaluated
+at every step of them. The fixture now sits in an ``.if`` block of
+benches/vth_fixture.inc, and hbm_ps, hbm_nd and zap set vth_fixture to 0
+with alterparam and reset right after the sweep. The thresholds are still
+measured in the same run, on the same cells at the same corner. signoff
+keeps a sample's mismatch across alterparam and reset, and the fixture
+stands after the die in each deck, so every device of the die keeps its
+draw. The other changes were tried one at a time on single decks at
+typical, as given below. These runs shared the machine with other work, so
+they compare only with each other.
+
+.. list-table:: Changes tried on single decks at typical, CPU seconds
+   :header-rows: 1
+
+   * - Deck
+     - Change
+     - Before
+     - After
+     - Figures moved
+     - Taken
+   * - hbm_ps
+     - fixture out of the transient
+     - 50 s
+     - 29.3 s
+     - none (peak_v 7.915786 V both)
+     - yes
+   * - hbm_ps
+     - KLU in place of the default solver
+     - 29.3 s
+     - 20.0 s
+     - peak_v by 0.03 mV, on-times by 0.12 ns
+     - yes
+   * - hbm_ps
+     - stop at 1.5 us in place of 3 us
+     - 1264 time points
+     - 1189 time points
+     - none
+     - no, 1119 of the points fall in the first 100 ns
+   * - zap
+     - fixture out of the transients
+     - 350 s
+     - 196 s
+     - none
+     - yes
+   * - zap
+     - each zap ends at 100 ns in place of 300 ns
+     - 196 s
+     - 160 s
+     - none (peaks near 16 ns)
+     - yes
+   * - zap
+     - KLU
+     - 160 s
+     - 144 s
+     - 0.06 mV at most
+     - yes
+   * - hd
+     - 2 us in place of 4 us
+     - 77 s
+     - 37 s
+     - none to 0.001 dB
+     - yes
+   * - hd
+     - KLU
+     - 37.1 s
+     - 36.1 s
+     - none
+     - no, no gain
+   * - ramp
+     - KLU
+     - 7.4 s
+     - 8.0 s
+     - none
+     - no, no gain
+   * - model bench
+     - the ramp's return pin grounded (note 13)
+     - 67 s
+     - 42 s
+     - model PS peak by 0.9 mV
+     - yes
+
+The "before" figures of the fixture rows are those of the sign-off run
+before the change, where eight runs share the machine, and a deck run alone
+takes about 0.7 of that time. KLU is set by ``.option klu`` in hbm_ps,
+hbm_nd and zap alone. None of them runs .noise, which KLU breaks, and the
+other benches keep the default solver. The hd run ends after two periods,
+because fourier reads only the last period and the pad settles within a few
+nanoseconds from its operating point.
+
+Each fault is aimed at the shortest bench that fails it.
+mp_pad_gate_on_vss fails pad_leakage (padleak, under 1 s a corner).
+narrow_pad_devices fails nd_pad_typical (zap at typical only), because no
+shorter bench sees a narrow pad device by a row that is met: nd_peak on
+hbm_nd is out of reach and fails already. wide_pad_devices fails model_cap,
+the figure of the model that one circuit fault must move. pad_cap would
+catch it on padcap in a few seconds, but pad_cap is not a figure of the
+model. The grounded return pin took that fault's model run at fast_hot from
+270 s to 55 s.
+
+The table below gives the CPU time of each bench and fault of one sign-off
+run, before and after, summed over its corners, samples and faults' builds.
+
+.. list-table:: CPU time of one sign-off of esd_pad, 8 cores, second pair of runs
+   :header-rows: 1
+
+   * - Runs
+     - Count
+     - Before
+     - After
+     - Ratio
+   * - hbm_ps
+     - 33
+     - 1792 s
+     - 630 s
+     - 0.35
+   * - zap
+     - 4
+     - 1556 s
+     - 475 s
+     - 0.31
+   * - fault wide_pad_devices
+     - 5
+     - 408 s
+     - 137 s
+     - 0.34
+   * - hd
+     - 3
+     - 245 s
+     - 93 s
+     - 0.38
+   * - fault narrow_pad_devices
+     - 3
+     - 226 s
+     - 93 s
+     - 0.41
+   * - model
+     - 3
+     - 217 s
+     - 78 s
+     - 0.36
+   * - ramp
+     - 30
+     - 176 s
+     - 134 s
+     - 0.76
+   * - hbm_nd
+     - 3
+     - 168 s
+     - 59 s
+     - 0.35
+   * - the rest (padcap, padleak, leakage, extraction, fits, fault builds)
+     - 21
+     - 70 s
+     - 52 s
+     - 0.74
+   * - whole sign-off, user and system
+     - 105
+     - 4874 s
+     - 1767 s
+     - 0.36
+
+The same machine gave quite different times for the same run. The first
+pair of runs took 4437 s before (while another job of two ngspice runs
+shared the machine for its first 15 minutes) and 2317 s after, a ratio of
+0.52, and the second pair 4874 s and 1767 s, a ratio of 0.36. The two runs
+after the change gave equal figures. The wall time of the sign-off was
+1100 s before in both pairs, and 504 s and 382 s after.
+
+Every figure of the sign-off report was compared between the run before
+the changes and a run with the fixture, KLU, stop time and hd changes alone
+(142 values, each corner and sample). The largest change was 0.023%
+(protect at fast_hot, 2.04531 V to 2.04577 V), and every pad voltage moved
+by less than 1 mV. The mismatch samples kept their draws: nclamp_on moved by
+at most 0.11 ns in any sample, and the mean and spread over the ten samples
+of each corner moved by less than 0.05 ns. The model bench's grounded
+return pin moved ps_error_pct from 0.113% to 0.124% at typical and from
+0.151% to 0.161% at fast_hot, the model's PS peak by 0.9 mV. Run at half
+its step cap (35 ps) on the present path resistors, the old form gave
+0.129% and 0.153% and the new form 0.122% and 0.156%, the model's PS peak
+within 0.6 mV of each other, so both forms converge to the same figure and
+the new one, which runs at every corner and cap, stays. The change of the
+path resistors (note 22) came after these comparisons and moves the pad
+voltages by design.
