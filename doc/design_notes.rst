@@ -1329,11 +1329,39 @@ that has waited for no process. ``times`` now writes to a file that is read
 afterwards. CI runs of this drawing on a clean clone printed 76 min to 88 min
 of user time for 18 min to 21 min of wall time on 8 cores.
 
-The lock records ps_peak and nd_peak as out of reach with entries of text,
-while signoff reads each out_of_reach entry as the file of a recorded
-attempt and reports "there is no file analysis". Both rows therefore stay
-open in signoff/pending, with their figures, until the lock names its
-records.
+The lock first recorded ps_peak and nd_peak as out of reach with entries of
+text, while signoff reads each out_of_reach entry as the file of a recorded
+attempt and reported "there is no file analysis". The lock now names three
+records under records/attempts/, and the sign-off report shows both rows as
+unmet and out of reach. Both stay in signoff/pending with their figures.
+
+CI may get only two cores. .ci/run was run on a clean clone with an empty
+HOME, restricted to two cores (``taskset -c 0,1``), once on 8cb31b8 and once
+on 846f15a, the tree before the changes of note 23, one after the other on
+one machine. The table below gives both. The run of 8cb31b8 shared the
+machine with ``make plots`` on the other six cores, and the run of 846f15a
+had it alone.
+
+.. list-table:: .ci/run on two cores
+   :header-rows: 1
+
+   * - Tree
+     - Wall
+     - User CPU of .ci/run
+     - User CPU of the esd_pad sign-off
+   * - 846f15a, before
+     - 32 min 25 s
+     - 57 min 43 s
+     - 3335 s
+   * - 8cb31b8, after
+     - 18 min 45 s
+     - 33 min 14 s
+     - 1855 s
+
+The esd_pad sign-off takes 0.56 of its former CPU time on two cores, and
+.ci/run 0.58. An HBM deck takes less CPU time on two cores than among eight
+parallel runs, so the same sign-off reads 3335 s here and 4411 s to 4847 s
+on eight cores (note 23).
 
 22. Cut counts of the path resistors
 ====================================

@@ -216,7 +216,12 @@ each process, and a process that lives less than 0.25 s can be missed.
 
 .ci/run installs the system packages, checks the tools of the machine image,
 prints signoff/pending and calls `make test`. It then prints the ten largest
-run folders of the esd_pad sign-off from the profile that `make test` writes.
+run folders of the esd_pad sign-off from the profile that `make test` writes,
+and its own CPU time. On a clean clone restricted to two cores
+(`taskset -c 0,1`), .ci/run of 8cb31b8 took 18 min 45 s of wall time and
+33 min 14 s of user CPU, against 32 min 25 s and 57 min 43 s for the tree
+before the threshold fixture left the transients, on the same machine
+(doc/design_notes.rst, sections 21 and 23).
 
 ## 4. Model
 
