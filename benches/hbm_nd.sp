@@ -5,8 +5,9 @@
 
 .include benches/hbm_fixture.inc
 
-* KLU solves the die's matrix in two thirds of the time of the default
-* solver, with the same figures. This deck runs no .noise, which KLU breaks.
+* KLU solves the die's matrix faster than the default solver (two thirds of
+* the time in hbm_ps), with the same figures. This deck runs no .noise,
+* which KLU breaks.
 .option klu
 
 * die, package and tester

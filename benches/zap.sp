@@ -5,8 +5,8 @@
 
 .include benches/hbm_fixture.inc
 
-* KLU solves the die's matrix in two thirds of the time of the default
-* solver, with the same figures. This deck runs no .noise, which KLU breaks.
+* KLU takes about a tenth off the default solver's time here, with the same
+* figures. This deck runs no .noise, which KLU breaks.
 .option klu
 
 * ------------------------------------------------------------------------------

@@ -1520,6 +1520,11 @@ as a record of what the rows leave.
 The rail peak rises from 2.376 V to 2.436 V there, far inside the 7 V of
 protect.
 
+The first cut-count cases were kept as tests/cases/cuts_*.expect, and
+tests/measure/run, which takes every .expect file in that folder as a deck
+case, failed on both for a missing deck. They are now named .counts, which
+only tests/cuts/run reads.
+
 23. CPU time of the sign-off
 ============================
 
