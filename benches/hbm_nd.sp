@@ -5,9 +5,9 @@
 
 .include benches/hbm_fixture.inc
 
-* KLU solves the die's matrix faster than the default solver (two thirds of
-* the time in hbm_ps), with the same figures. This deck runs no .noise,
-* which KLU breaks.
+* KLU took two thirds of the default solver's time on hbm_ps, the same die
+* and zap in the other polarity, with the same figures. This deck runs no
+* .noise, which KLU breaks.
 .option klu
 
 * die, package and tester
