@@ -12,7 +12,7 @@ export PYTHON_EXE
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS    := pad_devices clamp_n clamp_p trigger_n trigger_p
+CELLS    := pad_devices pad_clamp clamp_n clamp_p trigger_n trigger_p
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := pad_devices clamp_n
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
