@@ -303,7 +303,7 @@ plot-models: netlists layouts
 	@run=build/plots/model.typical/spec/model/typical; \
 	vvp -n $$run/model_tb.vvp +esd_pad_param=$$run/esd_pad_model.param \
 	    +zap_v=2000 +zap_ns=100 +cap_out=$$run/levels_cap.dat \
-	    +zap_out=$$run/levels_zap.dat +levels_out=$$run/model_levels.dat \
+	    +zap_out=$$run/levels_zap.dat +nd_out=$$run/levels_nd.dat +levels_out=$$run/model_levels.dat \
 	    > build/plots/model_levels.log 2>&1 || { cat build/plots/model_levels.log; exit 1; }
 
 # ------------------------------------------------------------------------------

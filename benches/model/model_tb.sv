@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// model_tb.sv   pad capacitance and PS zap of the esd_pad model
+// model_tb.sv   pad capacitance, PS and ND zaps of the esd_pad model
 // -----------------------------------------------------------------------------
 
 `timescale 1ps/1fs
@@ -28,27 +28,44 @@ module model_tb;
         .v_rail   (v_rail)
     );
 
-    string param_path, cap_path, zap_path, levels_path;
+    string param_path, cap_path, zap_path, nd_path, levels_path;
     real   zap_level, zap_ns;
-    int    cap_file, zap_file, levels_file;
+    int    cap_file, zap_file, nd_file, levels_file;
 
     real vdd, bias, i_settled, charge, cap_ff, cap_max_ff, cap_min_ff;
-    real peak_v, peak_s, ps_peak_v, nd_peak_v;
-    int  biases, samples, row_samples;
+    real ps_peak_v, ps_peak_s, nd_peak_v, nd_peak_s, level_ps_v, level_nd_v, level_s;
+    int  biases;
 
-    // Peak pad voltage of one zap, against the grounded pin, with the pad
-    // back on the signal path for a step first so that the edge is seen.
-    task automatic zap_peak(input real level, input logic negative, output real peak);
+    // One zap from the signal path, with its peak in the mode's own polarity
+    // (VDD over the pad in ND), written as rows unless file is 0. The pad is
+    // back on the signal path for a step first so that the edge is seen, and
+    // sample n after the edge holds the network n steps after the zap start.
+    task automatic zap_once(input real level, input logic negative, input int file,
+                            output real peak, output real peak_s);
+        real value;
+        int  samples, row_samples;
+
         zap = 0;
         #(STEP * 1s);
         zap_v  = level;
         zap_nd = negative;
         zap    = 1;
-        peak   = 0.0;
-        repeat ($rtoi(zap_ns * 1e-9 / STEP + 0.5)) begin
+        if (file != 0)
+            $fdisplay(file, "%.4e %.6f %.6f", 0.0, 0.0, 0.0);
+
+        peak        = 0.0;
+        peak_s      = 0.0;
+        samples     = $rtoi(zap_ns * 1e-9 / STEP + 0.5);
+        row_samples = $rtoi(ROW / STEP + 0.5);
+        for (int n = 1; n <= samples; n++) begin
             #(STEP * 1s);
-            if ((negative ? -v_pad : v_pad) > peak)
-                peak = negative ? -v_pad : v_pad;
+            value = negative ? -v_pad : v_pad;
+            if (value > peak) begin
+                peak   = value;
+                peak_s = n * STEP;
+            end
+            if (file != 0 && n % row_samples == 0)
+                $fdisplay(file, "%.4e %.6f %.6f", n * STEP, value, v_rail);
         end
         zap = 0;
     endtask
@@ -71,6 +88,8 @@ module model_tb;
             $fatal(1, "model_tb: +cap_out=PATH missing");
         if (!$value$plusargs("zap_out=%s", zap_path))
             $fatal(1, "model_tb: +zap_out=PATH missing");
+        if (!$value$plusargs("nd_out=%s", nd_path))
+            $fatal(1, "model_tb: +nd_out=PATH missing");
         if (!(zap_level > 0.0 && zap_ns > 0.0))
             $fatal(1, "model_tb: +zap_v and +zap_ns must be above 0");
 
@@ -80,6 +99,9 @@ module model_tb;
         zap_file = $fopen(zap_path, "w");
         if (zap_file == 0)
             $fatal(1, "model_tb: cannot write %s", zap_path);
+        nd_file = $fopen(nd_path, "w");
+        if (nd_file == 0)
+            $fatal(1, "model_tb: cannot write %s", nd_path);
 
         // Every change is made half a step off the model's own steps, so each
         // sample below sees exactly one finished step.
@@ -118,32 +140,16 @@ module model_tb;
         $fclose(cap_file);
 
         // ---------------------------------------------------------------------
-        // PS zap
+        // PS and ND zaps
         // ---------------------------------------------------------------------
 
-        // Sample n after the edge holds the network n steps after the zap
-        // start, where every node is at rest.
-        zap_v  = zap_level;
-        zap_nd = 0;
-        zap    = 1;
         $fdisplay(zap_file, "time_s pad_v rail_v");
-        $fdisplay(zap_file, "%.4e %.6f %.6f", 0.0, 0.0, 0.0);
-
-        peak_v      = 0.0;
-        peak_s      = 0.0;
-        samples     = $rtoi(zap_ns * 1e-9 / STEP + 0.5);
-        row_samples = $rtoi(ROW / STEP + 0.5);
-        for (int n = 1; n <= samples; n++) begin
-            #(STEP * 1s);
-            if (v_pad > peak_v) begin
-                peak_v = v_pad;
-                peak_s = n * STEP;
-            end
-            if (n % row_samples == 0)
-                $fdisplay(zap_file, "%.4e %.6f %.6f", n * STEP, v_pad, v_rail);
-        end
-        zap = 0;
+        zap_once(zap_level, 0, zap_file, ps_peak_v, ps_peak_s);
         $fclose(zap_file);
+
+        $fdisplay(nd_file, "time_s nd_v rail_v");
+        zap_once(zap_level, 1, nd_file, nd_peak_v, nd_peak_s);
+        $fclose(nd_file);
 
         // ---------------------------------------------------------------------
         // Peak against HBM level, when asked for
@@ -155,9 +161,9 @@ module model_tb;
                 $fatal(1, "model_tb: cannot write %s", levels_path);
             $fdisplay(levels_file, "level_v ps_peak_v nd_peak_v");
             for (int level = 250; level <= 2000; level += 250) begin
-                zap_peak(level, 0, ps_peak_v);
-                zap_peak(level, 1, nd_peak_v);
-                $fdisplay(levels_file, "%0d %.4f %.4f", level, ps_peak_v, nd_peak_v);
+                zap_once(level, 0, 0, level_ps_v, level_s);
+                zap_once(level, 1, 0, level_nd_v, level_s);
+                $fdisplay(levels_file, "%0d %.4f %.4f", level, level_ps_v, level_nd_v);
             end
             $fclose(levels_file);
         end
@@ -165,8 +171,10 @@ module model_tb;
         // figures
         $display("cap_max_ff = %.3f", cap_max_ff);
         $display("cap_min_ff = %.3f", cap_min_ff);
-        $display("model_ps_peak_v = %.4f", peak_v);
-        $display("model_ps_peak_ns = %.3f", peak_s * 1e9);
+        $display("model_ps_peak_v = %.4f", ps_peak_v);
+        $display("model_ps_peak_ns = %.3f", ps_peak_s * 1e9);
+        $display("model_nd_peak_v = %.4f", nd_peak_v);
+        $display("model_nd_peak_ns = %.3f", nd_peak_s * 1e9);
         $finish;
     end
 
