@@ -8,6 +8,10 @@
 * zap_transistor.dat is written. The peak falls near 16 ns.
 .include benches/hbm_fixture.inc
 
+* KLU as in hbm_ps. The step is held to 1 ns so that the 20 ns steps of the
+* tail do not bend the waveform that agreement.py interpolates.
+.option klu
+
 Xdie      pad_die  vdd_die  vss_die  die
 Xpin_pad  pad_b    pad_die  0        pin
 Xpin_vdd  vdd_b    vdd_die  0        pin
@@ -22,7 +26,7 @@ set norefvalue
 set wr_singlescale
 set wr_vecnames
 save v(pad_die) v(xdie.vss_pad) v(vdd_die) v(vss_die) v(xdie.xrail.gate_n) v(xdie.xrail.gate_p)
-tran 0.1n 100n 0 20n uic
+tran 0.1n 100n 0 1n uic
 
 let pad_v    = v(pad_die) - v(xdie.vss_pad)
 let rail_v   = v(vdd_die) - v(vss_die)
