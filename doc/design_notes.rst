@@ -1720,3 +1720,152 @@ within 0.6 mV of each other, so both forms converge to the same figure and
 the new one, which runs at every corner and cap, stays. The change of the
 path resistors (note 22) came after these comparisons and moves the pad
 voltages by design.
+
+24. Model agreement that can fail
+=================================
+
+model_agreement holds the model's PS peak within 10% of the transistors'.
+The clamp and pad device laws are fitted on current ramps of the zap's own
+slope and range, so the PS peak agrees within 0.2%, and a model with its rail
+resistance left out still gave 7.6%, inside that limit. The model bench now
+runs both zaps on both sides and judges each by its peak and by its
+waveform.
+
+The transistor ND zap is benches/model/zap_nd.sp, the circuit of hbm_nd
+(negative 2 kV on PAD, VDD grounded) over its first 100 ns with uic, beside
+zap_ps.sp. The model testbench runs the model's ND zap after its PS zap and
+writes VDD over the pad, as hbm_nd measures it. benches/model/agreement.py
+reads the four tables and prints the figures below.
+
+.. list-table:: Figures of agreement.py
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ps_error_pct, nd_error_pct
+     - magnitude of the error of the model's peak against the transistors' peak, in percent of the latter
+   * - ps_rms_mv, nd_rms_mv
+     - rms difference of the model's pad voltage from the transistors' over 2 ns to 100 ns, both interpolated linearly on one 0.1 ns grid
+
+The first 2 ns, where the pins ring at the edge, are left out of the rms. A
+table that is garbled, whose time does not rise, that misses a column or
+that does not cover the window stops the bench with no figure printed. The
+rows of signoff/esd_pad.toml are given below.
+
+.. list-table:: Model rows
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ps_error
+     - model.ps_error_pct
+     - at most 2%
+   * - nd_error
+     - model.nd_error_pct
+     - at most 2%
+   * - ps_wave
+     - model.ps_rms_mv
+     - at most 100 mV
+   * - nd_wave
+     - model.nd_rms_mv
+     - at most 100 mV
+
+Both transistor zaps stored three points between 50 ns and 100 ns, 20 ns
+apart, under the deck's 20 ns step cap. The straight line between them gave
+ps_rms_mv 10.74 mV at typical, against 9.61 mV with the points that a 1 ns
+cap adds (single runs of zap_ps.sp against the model's rows at typical), so both decks now cap the step at 1 ns. That adds about 70 points
+and leaves both peaks unchanged to 0.01 mV. Both decks also take KLU, as hbm_ps and hbm_nd do, which moved the
+peaks by less than 0.02 mV and took zap_ps.sp from 13.0 s and 13.9 s of CPU
+to 11.0 s and 11.8 s in two pairs of single runs at typical.
+
+The figures of the model against the transistor netlist (pad_devices and
+clamp_n extracted, clamp_p, trigger_n and trigger_p from their schematics)
+are given below. Each comes from ``signoff sim signoff/esd_pad.toml model
+--corner CORNER -j 1`` on the tree of 76fe106, run once at each corner. The
+transistor peaks agree with the ps_pad and nd_pad figures of the CI run to
+the digits given there.
+
+.. list-table:: Model against transistors, model bench on 76fe106
+   :header-rows: 1
+
+   * - Corner
+     - PS peak, transistors and model
+     - ps_error_pct
+     - ND peak, transistors and model
+     - nd_error_pct
+     - ps_rms_mv
+     - nd_rms_mv
+   * - typical
+     - 7.9286 V, 7.9384 V
+     - 0.124
+     - 8.2269 V, 8.2186 V
+     - 0.101
+     - 9.61
+     - 13.23
+   * - slow_cold
+     - 8.5880 V, 8.5951 V
+     - 0.083
+     - 8.6938 V, 8.6814 V
+     - 0.142
+     - 13.47
+     - 17.83
+   * - fast_hot
+     - 7.5574 V, 7.5696 V
+     - 0.161
+     - 7.8890 V, 7.8867 V
+     - 0.029
+     - 12.97
+     - 11.76
+
+Every row is met at the three corners, the peak errors with at least 12
+times margin and the rms errors with at least 5.6 times.
+
+The planted fault tests/faults/model_no_rail_resistance.patch drops the rail
+term of the die curve (ps_rail_r in PS, nd_rail_r in ND, about 0.5 Ohm at
+every corner) from the model's HBM path. Its entry names ps_error. It was applied
+by hand to a copy of the project and the model bench was run there at each
+corner, with the results below. Every row of the four fails at every corner,
+while model_agreement still holds at 7.0% to 7.9%.
+
+.. list-table:: Model without its rail resistance, model bench on a patched copy
+   :header-rows: 1
+
+   * - Corner
+     - ps_error_pct
+     - nd_error_pct
+     - ps_rms_mv
+     - nd_rms_mv
+   * - typical
+     - 7.566
+     - 7.509
+     - 494.77
+     - 496.75
+   * - slow_cold
+     - 7.012
+     - 7.149
+     - 481.05
+     - 504.89
+   * - fast_hot
+     - 7.909
+     - 7.757
+     - 497.18
+     - 491.03
+
+The ND zap adds one ngspice run and 100 ns of the model to the bench. One
+model bench run at typical took 35.9 s, 45.5 s and 38.3 s of CPU (user and
+system) on d81134b and 58.5 s, 58.3 s and 54.5 s with the ND zap, the last
+two of each alternating on one machine shared with other work. The fault
+costs one such run at each corner of a sign-off.
+
+tests/fit/run checks agreement.py on triangles whose peaks and offsets are
+known, on tables of uneven and even times: the peak errors of PS and ND
+apart with the model above and below, the larger of two humps in either
+order, a flat offset of 50 mV and 20 mV, and a ramp from 0 V to 0.1 V, which
+must give 57.75 mV, in either mode with none in the other. It refuses a peak
+at the end of a run, a garbled table, a table whose time goes back, a table
+short of the window, a PS table given as the ND one, and an ND table that
+is missing or not given. tests/model/run checks the testbench's PS and ND rows against the
+series law of the die from 1 ns to 20 ns and refuses a missing +nd_out.
+``make check-fit`` and ``make check-model`` pass. No CI run and no
+``signoff run`` of esd_pad has been made on these rows.
