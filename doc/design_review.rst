@@ -123,8 +123,8 @@ Each case below was found by reading the plan against the specification and the 
    * - C5
      - The model agreement row cannot catch a gross model error. With the rail resistance left out of the model the PS peak error is 7.6%, inside the 10% of model_agreement, and only the PS peak is judged.
      - medium
-     - Not fixed yet. Rows on the model's PS and ND peak errors and its PS waveform, with a planted model fault, are listed as not built.
-     - signoff/pending, model_error_rows
+     - The model bench runs the transistor and model ND zaps beside the PS ones. ps_error and nd_error hold both peak errors to 2%, and ps_wave and nd_wave hold the rms difference of each zap waveform over 2 ns to 100 ns to 100 mV. The planted fault model_no_rail_resistance, the model without its rail resistance, fails ps_error with 7.57% at typical, 7.01% at slow_cold and 7.91% at fast_hot (model bench on a patched copy, design notes, section 24).
+     - model bench (ps_error, nd_error, ps_wave, nd_wave), fault model_no_rail_resistance, tests/fit/run and tests/model/run
    * - C6
      - Lesser points: clamp_p carried no metal resistance, the path resistors stayed at typical metal at every corner, ``make`` printed rows pinned to other corners as judged at typical, the known miss pad_cap_mid_sw passed whatever its failure, one fit test drew its data from the law that it fits, and parts of the datasheet were stale.
      - low
