@@ -414,7 +414,10 @@ in .ci/run on a clean clone.
      - CI
      - met
 
-The project adds the rows below to its own configurations.
+The project adds the rows below to its own configurations. The four model
+agreement rows come from the run named model bench, ``signoff sim
+signoff/esd_pad.toml model --corner CORNER -j 1`` once at each corner on the
+tree of 76fe106 (section 7), and every other row from the CI run.
 
 .. list-table:: Rows of the project's configurations
    :header-rows: 1
@@ -433,6 +436,34 @@ The project adds the rows below to its own configurations.
      - slow_cold
      - model
      - CI
+     - met
+   * - ps_error, PS peak of the model against the transistors
+     - at most 2%
+     - 0.161%
+     - fast_hot
+     - model against mixed
+     - model bench
+     - met
+   * - nd_error, ND peak of the model against the transistors
+     - at most 2%
+     - 0.142%
+     - slow_cold
+     - model against mixed
+     - model bench
+     - met
+   * - ps_wave, rms difference of the PS pad voltage, 2 ns to 100 ns
+     - at most 100 mV
+     - 13.47 mV
+     - slow_cold
+     - model against mixed
+     - model bench
+     - met
+   * - nd_wave, rms difference of the ND pad voltage, 2 ns to 100 ns
+     - at most 100 mV
+     - 17.83 mV
+     - slow_cold
+     - model against mixed
+     - model bench
      - met
    * - release, hot plug to both gates released and VDD within 1%
      - at most 30 us
@@ -696,9 +727,13 @@ rise, so both detectors hold their clamps on as they do in a zap. The bench
 fits the laws by least squares, stops when a fit misses by more than its
 bound (1% rms for C(v), a tenth of the largest pad leakage for the off-state
 laws, 100 mV for a pad device, 10 mV for the rail, 50 mV for the clamp), and
-then runs the model's PS zap at 2 kV in Icarus and
-the transistor PS zap of the hbm_ps bench in ngspice, both over 100 ns. Its
-agreement at each corner is given below.
+then runs the model's PS and ND zaps at 2 kV in Icarus and the transistor
+zaps of the hbm_ps and hbm_nd benches in ngspice, all over 100 ns. Each mode
+is judged by the error of its peak (ps_error and nd_error, at most 2%) and
+by the rms difference of its pad voltage over 2 ns to 100 ns, on a 0.1 ns
+grid (ps_wave and nd_wave, at most 100 mV). The PS peak is also held within
+10% by model_agreement. The PS agreement and the capacitance at each corner
+are given below.
 
 .. list-table:: Model against transistors, model bench in CI
    :header-rows: 1
@@ -729,7 +764,39 @@ agreement at each corner is given below.
      - 546.5 fF
      - 548.4 fF
 
-Both peaks fall at 16.5 ns to 16.8 ns. The model's capacitance is read
+The agreement on both zaps is given below, from the model bench at each
+corner on 76fe106, with pad_devices and clamp_n extracted and the rest from
+schematics on the transistor side.
+
+.. list-table:: Model against transistors on both zaps, model bench on 76fe106
+   :header-rows: 1
+
+   * - Corner
+     - ND peak, transistors
+     - ND peak, model
+     - nd_error_pct
+     - ps_rms_mv
+     - nd_rms_mv
+   * - typical
+     - 8.227 V
+     - 8.219 V
+     - 0.10%
+     - 9.61 mV
+     - 13.23 mV
+   * - slow_cold
+     - 8.694 V
+     - 8.681 V
+     - 0.14%
+     - 13.47 mV
+     - 17.83 mV
+   * - fast_hot
+     - 7.889 V
+     - 7.887 V
+     - 0.03%
+     - 12.97 mV
+     - 11.76 mV
+
+All four peaks of each corner fall at 16.5 ns to 16.8 ns. The model's capacitance is read
 through its own signal path, by the charge of a 20 mV step about each bias
 from 0 V to VDD through 100 Ohm, and the extracted figure is that of the
 padcap bench. The model's peak against HBM level at typical is within 0.1 V of
@@ -737,7 +804,11 @@ the transistor record at every level from 250 V to 2 kV
 (doc/plots/peak_vs_level.png, ``make plots``). The planted fault
 wide_pad_devices, both pad devices drawn three times too wide, raises the
 model's cap_max_ff to 1566.5 fF to 1601.8 fF over the three corners and
-fails model_cap in CI.
+fails model_cap in CI. The planted fault model_no_rail_resistance, the
+model's HBM path without its rail resistance, gives ps_error_pct of 7.01% to
+7.91% and ps_rms_mv of 481 mV to 497 mV over the three corners and fails
+ps_error, nd_error, ps_wave and nd_wave, while model_agreement still holds
+(model bench on a patched copy, doc/design_notes.rst, section 24).
 
 The model leaves out the turn-on of the clamp gates, the capacitance of the
 rails, and the snapback or breakdown of any device, none of which sets the
@@ -767,8 +838,9 @@ The items below are not built or not covered.
   estimate from clamp_n's plan.
 * The clamp_n_drop row of clamp_n.toml leaves out the 60 mV of drawn metal
   resistance that rail_clamp.spice carries.
-* The model's agreement is judged on the PS peak alone, within 10%. Rows on
-  its PS and ND peak errors and its PS waveform are not built.
+* The model's rows ps_error, nd_error, ps_wave and nd_wave come from the
+  model bench at each corner (section 7) and have not yet been judged in a
+  CI run.
 * The pad capacitance with every metal at its specified maximum (623.9 fF at
   slow_hot, section 6) is recorded and not held.
 * The rail clamps can fire on supply ramps faster than 100 us, and a hot

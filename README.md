@@ -86,7 +86,11 @@ named CI is `signoff run` of each configuration, started by `make test` in
 | hd3 (stretch) | at most -70 dBc | -101.4 dBc | fast_hot | CI | mixed | met |
 | model_agreement, model PS peak against transistors | at most 10% | 0.16% | fast_hot | CI | model against mixed | met |
 
-The project's own configurations add the rows below, from the same run. The
+The project's own configurations add the rows below, from the same run
+except the four model agreement rows. Those come from the run named model
+bench, `signoff sim signoff/esd_pad.toml model --corner CORNER -j 1` once at
+each corner on the tree of 76fe106, the model against the transistor netlist
+with pad_devices and clamp_n extracted (doc/design_notes.rst, section 24). The
 pad voltage rows exist because the rail rows alone cannot see a weakened pad
 device. Each holds its mode to at most 5% above the figure recorded at its
 corner, and none has been recorded upward since. The slow_hot column is
@@ -96,6 +100,10 @@ voltage and the pad capacitance.
 | Row | Limit | Worst figure | At | Run | Source | Status |
 |---|---|---|---|---|---|---|
 | model_cap, model pad capacitance through its signal path | at most 600 fF | 558.2 fF | slow_cold | CI | model | met |
+| ps_error, model PS peak against transistors | at most 2% | 0.161% | fast_hot | model bench | model against mixed | met |
+| nd_error, model ND peak against transistors | at most 2% | 0.142% | slow_cold | model bench | model against mixed | met |
+| ps_wave, rms of the model's PS pad voltage against transistors, 2 ns to 100 ns | at most 100 mV | 13.47 mV | slow_cold | model bench | model against mixed | met |
+| nd_wave, rms of the model's ND pad voltage against transistors, 2 ns to 100 ns | at most 100 mV | 17.83 mV | slow_cold | model bench | model against mixed | met |
 | release, hot plug to both gates released and VDD within 1% | at most 30 us | 11.55 us | slow_cold | CI | mixed | met |
 | pad_cap_slow_hot, slow transistors at 85 C | at most 600 fF | 566.6 fF | slow_cold, 85 C | CI | extracted | met |
 | pad_cap of the drawn pad_devices alone (pad_devices.toml) | at most 600 fF | 559.3 fF | slow_cold | CI | extracted | met, DRC and LVS clean |
@@ -263,9 +271,9 @@ SIGNOFF OPEN has every failure on the pending list.
 
 ps_peak and nd_peak are not met (8.59 V and 8.69 V at slow_cold against
 7 V, out of reach in the specification's lock, each with three recorded
-attempts), and the CDM bench, the
-negative-swing pad and the model's error rows are not built, so the design
-is not signed off. signoff/pending lists these five items and nothing else.
+attempts), and the CDM bench and the negative-swing pad are not built, so
+the design is not signed off. signoff/pending lists these four items and
+nothing else.
 pad_devices, pad_devices_hc and clamp_n end in SIGNOFF PASS.
 
 Verdict of `signoff run signoff/esd_pad.toml` in CI: SIGNOFF OPEN
