@@ -23,8 +23,8 @@ Xhead     pad_b    plate    cdm_head
 set num_threads=1
 save v(plate) v(pad_die) v(xdie.vdd_pad) v(xdie.vss_pad) v(xhead.sense)
 
-* The first peak falls near 0.25 ns, and the die has settled within a volt
-* by 3 ns at every corner. Each event is one charge level and sign.
+* Each event is one charge level and sign. The gate peak falls near 0.25 ns,
+* and at typical the gate is back under 1.3 V by 3 ns.
 set event = p250
 alterparam vcdm = 250
 reset
