@@ -1869,3 +1869,209 @@ is missing or not given. tests/model/run checks the testbench's PS and ND rows a
 series law of the die from 1 ns to 20 ns and refuses a missing +nd_out.
 ``make check-fit`` and ``make check-model`` pass. No CI run and no
 ``signoff run`` of esd_pad has been made on these rows.
+
+25. CDM bench
+=============
+
+The CDM fixture (benches/cdm_fixture.inc) charges the die against a grounded
+field plate and discharges it through the pad pin. The VSS network has 4 pF
+to the plate and the VDD network 1 pF for a positive charge, and the split is
+reversed for a negative one, because a positive charge sits mostly in the
+p-substrate and a negative one mostly in the n-wells (Analysing CDM ESD
+Protection from the Circuit Designer's Point of View, section on the charging
+of the whole chip). With the pad pin's 0.5 pF the charged device is 5.5 pF.
+The pin leads through a spark and a pogo pin (96 Ohm, 1 nH) to ground through
+the 1 Ohm sense resistor, a loop of 97.2 Ohm.
+
+A die charged to 500 V failed its operating point (gmin and source stepping
+both failed, and the transient operating point ran for 13 minutes before it
+was stopped), while one at 5 V solved at once. The fixture therefore runs in
+the frame of the die: the die sits at 0 V, held there by 100 MOhm for the
+operating point, and the plate and the tester ground are driven to minus the
+charge level. The spark is a source that holds the level across the gap and
+collapses to zero over 50 ps at 100 ps. Every device sees the voltages of
+the charged die, and the operating point is the charged state, so no run
+needs uic.
+
+Calibrated into a short (test case cdm_source_short), 500 V gives a first
+peak of 5.02 A, a 10-90% rise of 124 ps and 0.40 ns at half height, against
+targets of 5.0 A within 10%, under 250 ps and 0.3 to 0.6 ns. These targets
+are this project's calibration within the ranges published for the small
+verification module of ANSI/ESDA/JEDEC JS-002, whose waveform tables were not
+available.
+
+25.1 Discharge paths
+--------------------
+
+The paths below were worked out from the netlist before the bench was run.
+V_MN and V_MP are the drops of MN_PAD and MP_PAD at the current they carry,
+and V_rail is the pad cell's VDD-VSS. The protected gate is an hv NMOS with
+its gate on the pad and its source and bulk on the pad cell's VSS, so its
+oxide sees pad to VSS, and a PMOS input would see VDD to pad.
+
+.. list-table:: Discharge paths through the pad
+   :header-rows: 1
+
+   * - Event
+     - Path
+     - Devices
+     - Across the gate
+   * - positive, VSS share (4 pF)
+     - VSS network to the pad
+     - MN_PAD drain junction forward and its channel in reverse (the gate at VSS is above the pad)
+     - V_MN from VSS to pad, V_rail + V_MN from VDD to pad
+   * - positive, VDD share (1 pF)
+     - VDD network to VSS, then to the pad
+     - the rail clamps at the supply pins over 0.5 Ohm of rail each way, or a clamp on the pad cell's own rails, then MN_PAD
+     - V_rail + V_MN from VDD to pad
+   * - negative, VDD share (4 pF)
+     - pad to the VDD network
+     - MP_PAD drain junction forward and its channel in reverse
+     - V_MP from pad to VDD, V_MP + V_rail from pad to VSS
+   * - negative, VSS share (1 pF)
+     - pad to VDD, then to the VSS network
+     - MP_PAD, then the rail clamps over the rails, or a clamp on the pad cell's rails
+     - V_MP + V_rail from pad to VSS
+   * - either, split reversed
+     - as above, with 4 pF crossing the rails
+     - as above
+     - V_rail carries four times the current
+   * - none
+     - MN_PAD in a negative event, MP_PAD in a positive one
+     - drain junction reversed and channel off, and the kit's models have no snapback
+     - no path in simulation
+
+In silicon a negative pad over VSS would also find MN_PAD's parasitic npn in
+snapback, which the kit's sg13_hv models do not carry, so the rail path
+carries that current here. The rail clamps cannot help in the first few
+hundred picoseconds, because their detectors and inverters take that long
+to raise the clamp gates, so V_rail rises until the rail's own capacitance
+has taken the charge.
+
+25.2 First run
+--------------
+
+On the pad as it stood (commit bdfd4c8, ``signoff sim`` of the cdm bench once
+at each corner, pad_devices and clamp_n extracted, the rest schematic) the
+gate saw far more than 7 V at both levels. The pad cell's VDD-VSS reached
+8.4 V, and at -500 V typical the pad stood 14.4 V over VDD while MP_PAD
+carried 3.9 A. That drop is the kit's junction model: rjundo = 5000 l/w puts
+about 200 Ohm in series with each 10 um drain junction, 3.4 Ohm over the 58
+fingers of MP_PAD, and the same resistance sets the PS and ND peaks of the
+HBM rows (section 10). The gate figure at each level is the larger of its
+two events.
+
+.. list-table:: CDM figures of the pad before the local clamp
+   :header-rows: 1
+
+   * - Corner
+     - gate at 250 V
+     - gate at 500 V
+     - pad cell VDD-VSS at 500 V
+     - pin current at 500 V
+   * - typical
+     - 15.56 V
+     - 24.58 V
+     - 8.42 V
+     - 4.89 A
+   * - slow_cold
+     - 16.64 V
+     - 26.96 V
+     - 8.55 V
+     - 4.86 A
+   * - fast_hot
+     - 15.03 V
+     - 23.30 V
+     - 8.33 V
+     - 4.90 A
+
+With the gate on the pad, the gate can never see less than the pad device
+drop, which is about 7 V at 2.5 A and 14 V at 5 A at this width. Holding
+7 V at 500 V would need a drop of about 5 V at 5 A, about three times the
+width of both pad devices, which would take the pad capacitance above
+1.1 pF. A rail clamp
+alone therefore lowers only the V_rail part of the figure, and the gate
+needs a secondary stage between it and the pad.
+
+25.3 Attempt 1, a local clamp on the pad cell's rails
+-----------------------------------------------------
+
+pad_clamp is a gate-coupled NMOS between the pad cell's own VDD and VSS: ten
+units of 200 um (2000 um), a 4 pF cap_cmim from VDD to the gate and 200 Ohm
+of rppd from the gate to VSS. The gate follows about half of a fast rail
+step at once, and its 1.7 ns time constant passes the CDM edge while it
+keeps the clamp off on supply ramps and hot plugs. It was sized in scratch
+runs at -500 V typical with an ideal coupling capacitor and resistor, which
+gave the pad cell's VDD-VSS below.
+
+.. list-table:: Local clamp sizing, -500 V at typical, ideal coupling parts
+   :header-rows: 1
+
+   * - Clamp width
+     - Coupling, hold resistor
+     - VDD-VSS
+   * - none
+     -
+     - 8.42 V
+   * - 2000 um
+     - 2 pF, 5 kOhm
+     - 5.56 V
+   * - 2000 um
+     - 10 pF, 5 kOhm
+     - 5.35 V
+   * - 2000 um
+     - 20 pF, 200 Ohm
+     - 5.30 V
+   * - 2000 um
+     - 4 pF, 200 Ohm
+     - 5.45 V
+   * - 4000 um
+     - 10 pF, 5 kOhm
+     - 4.93 V
+   * - 5000 um
+     - 25 pF, 1 kOhm
+     - 4.76 V
+   * - 10000 um
+     - 50 pF, 1 kOhm
+     - 4.30 V
+
+The rail gains little beyond 2000 um, because the clamp's channel is not
+the only drop left. With the kit's cap_cmim and rppd the cell holds the rail
+to 4.79 V to 4.93 V over the corners. The gate figure falls by 2 to 4 V and
+stays far above 7 V, since the pad device drop is untouched (``signoff sim``
+of the cdm bench once at each corner on the tree of 0d34e28, pad_devices and
+clamp_n extracted, the rest schematic).
+
+.. list-table:: CDM figures with the local clamp
+   :header-rows: 1
+
+   * - Corner
+     - gate at 250 V
+     - gate at 500 V
+     - pad cell VDD-VSS at 500 V
+     - pin current at 500 V
+   * - typical
+     - 13.58 V
+     - 20.96 V
+     - 4.84 V
+     - 4.90 A
+   * - slow_cold
+     - 14.69 V
+     - 23.17 V
+     - 4.79 V
+     - 4.87 A
+   * - fast_hot
+     - 13.15 V
+     - 19.86 V
+     - 4.93 V
+     - 4.91 A
+
+The local clamp costs no pad capacitance, since it sits between the rails.
+At typical (``signoff sim`` of zap, hbm_ps, leakage, ramp and model once on
+the same tree) the PS, NS, PD and ND pad voltages moved by less than 1 mV
+(7.9286, 6.0573, 5.7585 and 8.2269 V), nclamp_on and pclamp_on by under
+2 ns, the supply leakage rose from about 1 nA to 6.7 nA, the 0.1 ms ramp
+drew 1.05 uA, and the model's ps_error_pct read 0.116%. It is kept, and the
+project's row cdm_rail holds the pad cell's VDD-VSS in a 500 V event to the
+7 V of the rail rows. A planted fault that labels the clamp's drains with a
+net that joins nothing fails that row (8.04 V at typical).
