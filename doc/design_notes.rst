@@ -2069,9 +2069,10 @@ clamp_n extracted, the rest schematic).
 The local clamp costs no pad capacitance, since it sits between the rails.
 At typical (``signoff sim`` of zap, hbm_ps, leakage, ramp and model once on
 the same tree) the PS, NS, PD and ND pad voltages moved by less than 1 mV
-(7.9286, 6.0573, 5.7585 and 8.2269 V), nclamp_on and pclamp_on by under
-2 ns, the supply leakage rose from about 1 nA to 6.7 nA, the 0.1 ms ramp
-drew 1.05 uA, and the model's ps_error_pct read 0.116%. It is kept, and the
+(7.9286, 6.0573, 5.7585 and 8.2269 V), nclamp_on and pclamp_on read
+651.2 ns and 768.5 ns against 651.3 ns and 768.4 ns of the sign-off run of
+d81134b, the supply leakage rose from 6.50 nA to 6.67 nA, the 0.1 ms ramp
+drew 1.05 uA at most over its 10 samples, and the model's ps_error_pct read 0.116%. It is kept, and the
 project's row cdm_rail holds the pad cell's VDD-VSS in a 500 V event to the
 7 V of the rail rows. A planted fault that labels the clamp's drains with a
 net that joins nothing fails that row (8.04 V at typical).
