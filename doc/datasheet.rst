@@ -417,7 +417,7 @@ in .ci/run on a clean clone.
 The project adds the rows below to its own configurations. The four model
 agreement rows come from the run named model bench, ``signoff sim
 signoff/esd_pad.toml model --corner CORNER -j 1`` once at each corner on the
-tree of 76fe106 (section 7), and every other row from the CI run.
+tree of 76fe106 (section 8), and every other row from the CI run.
 
 .. list-table:: Rows of the project's configurations
    :header-rows: 1
@@ -464,6 +464,27 @@ tree of 76fe106 (section 7), and every other row from the CI run.
      - slow_cold
      - model against mixed
      - model bench
+     - met
+   * - cdm_gate_250, protected gate in a 250 V CDM event, either sign
+     - at most 7 V
+     - 14.69 V
+     - slow_cold
+     - mixed
+     - CI
+     - not met (13.58 V typical, 13.15 V fast_hot), section 6
+   * - cdm_gate_500, protected gate in a 500 V CDM event, either sign
+     - at most 7 V
+     - 23.17 V
+     - slow_cold
+     - mixed
+     - CI
+     - not met (20.96 V typical, 19.86 V fast_hot), section 6
+   * - cdm_rail, pad cell VDD-VSS in a 500 V CDM event
+     - at most 7 V
+     - 4.93 V
+     - fast_hot
+     - mixed
+     - CI
      - met
    * - release, hot plug to both gates released and VDD within 1%
      - at most 30 us
@@ -583,7 +604,79 @@ HBM level at the three corners (``make plots``).
 
 .. image:: plots/peak_vs_level.png
 
-6. Pad capacitance
+6. CDM
+======
+
+The CDM bench charges the die against a grounded field plate and discharges
+it through the pad pin. The VSS network has 4 pF to the plate and the VDD
+network 1 pF for a positive charge, and the split is reversed for a negative
+one, since a positive charge sits mostly in the p-substrate and a negative
+one mostly in the n-wells. The pin's package (0.2 Ohm, 2 nH, 0.5 pF) leads
+through a spark and pogo pin of 96 Ohm and 1 nH to ground through a 1 Ohm
+sense resistor. The die carries no decoupling beyond the IP's own. Into a
+short, 500 V gives the waveform below (test case cdm_source_short, ``make
+check-measure``). These targets are this project's calibration within the
+ranges published for the small verification module of ANSI/ESDA/JEDEC
+JS-002, whose waveform tables were not available.
+
+.. list-table:: Calibrated CDM waveform into a short, 500 V
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Target
+   * - first current peak
+     - 5.02 A
+     - 5.0 A within 10%
+   * - 10 to 90% rise
+     - 124 ps
+     - under 250 ps
+   * - width at half height
+     - 0.40 ns
+     - 0.3 to 0.6 ns
+
+The protected input is an hv NMOS gate on the pad with its source on the pad
+cell's VSS. The figure judged is the largest voltage across that gate, pad to
+VSS or VDD to pad, over both signs of the charge. The local clamp pad_clamp
+holds the pad cell's own VDD-VSS before the rail clamps' detectors turn on.
+The table gives the figures at each corner (CI, mixed).
+
+.. list-table:: CDM figures of the pad
+   :header-rows: 1
+
+   * - Corner
+     - Gate at 250 V
+     - Gate at 500 V
+     - Pad cell VDD-VSS at 500 V
+     - Pin current at 500 V
+   * - typical
+     - 13.58 V
+     - 20.96 V
+     - 4.84 V
+     - 4.90 A
+   * - slow_cold
+     - 14.69 V
+     - 23.17 V
+     - 4.79 V
+     - 4.87 A
+   * - fast_hot
+     - 13.15 V
+     - 19.86 V
+     - 4.93 V
+     - 4.91 A
+
+The gate rows (at most 7 V at 250 V and at 500 V) are not met. The gate sits
+on the pad, so it sees at least the pad device drop at the CDM current,
+about 7 V at 2.5 A and 14 V at 5 A, which the kit's sg13_hv junction model
+sets as it sets the PS and ND peaks of section 5. A secondary stage of
+500 Ohm with a 40 um clamp pair held the gate to 5.0 V at 250 V and 7.2 V at
+500 V in a recorded attempt, and added 34 fF of pad capacitance, which the
+600 fF rows cannot take (doc/design_notes.rst, section 25). The kit's models
+have no snapback, so a discharge that silicon would pass through MN_PAD in
+snapback is carried here by the rail path, and every CDM figure rests on
+those models.
+
+7. Pad capacitance
 ==================
 
 The pad capacitance is the junctions and overlaps of the pad devices plus
@@ -636,7 +729,7 @@ rises again as the PMOS junction takes over.
 
 .. image:: plots/cap_vs_v.png
 
-7. Model
+8. Model
 ========
 
 model/esd_pad_model.sv is a timed real-number model for the chip's
@@ -814,7 +907,7 @@ The model leaves out the turn-on of the clamp gates, the capacitance of the
 rails, and the snapback or breakdown of any device, none of which sets the
 PS peak of this design. It is not a model of CDM or of a powered zap.
 
-8. Not met and not built
+9. Not met and not built
 ========================
 
 ps_peak and nd_peak are not met. At 2 kV the pad reaches 8.59 V in the PS
@@ -831,7 +924,7 @@ signoff/pending, and the pad holds 7 V up to the HBM levels of section 5.
 
 The items below are not built or not covered.
 
-* A CDM bench of the pad is not built, so no CDM figure is given.
+* The CDM gate rows are not met (section 6).
 * A second pad for a negative-swing input is not built.
 * clamp_p, trigger_n and trigger_p are simulated as schematics. Only
   pad_devices and clamp_n are drawn, and clamp_p's metal resistance is an
@@ -839,15 +932,15 @@ The items below are not built or not covered.
 * The clamp_n_drop row of clamp_n.toml leaves out the 60 mV of drawn metal
   resistance that rail_clamp.spice carries.
 * The model's rows ps_error, nd_error, ps_wave and nd_wave come from the
-  model bench at each corner (section 7) and have not yet been judged in a
+  model bench at each corner (section 8) and have not yet been judged in a
   CI run.
 * The pad capacitance with every metal at its specified maximum (623.9 fF at
-  slow_hot, section 6) is recorded and not held.
+  slow_hot, section 7) is recorded and not held.
 * The rail clamps can fire on supply ramps faster than 100 us, and a hot
   plug is not rated (section 3.1).
 * Ratings beyond the operating range of section 3 are not characterised.
 * The model does not cover the clamp gate turn-on, the rail capacitance, CDM
-  or a powered zap (section 7).
+  or a powered zap (section 8).
 
 The open rows and the parts not built are listed in signoff/pending, which
 .ci/run prints.

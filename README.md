@@ -22,28 +22,29 @@ doc/datasheet.rst is the datasheet, with its plots in doc/plots/.
 ## 1. Block diagram
 
 ```
-        VDD ───┬──────────────┬───────────────┬───────────────┬──────────────┐
-               │              │               │               │              │
-            MP_PAD        trigger_n        clamp_n         trigger_p       clamp_p
- PAD ───┬──────┤          rhigh + cmim     NMOS array      cmim + rhigh    PMOS array
-        │      │          inverter ──────► gate_n          inverter ─────► gate_p
- (bond  │   MN_PAD            │               │               │              │
-  pad)  │      │              │               │               │              │
-        VSS ───┴──────────────┴───────────────┴───────────────┴──────────────┘
-        esd_pad (pad cell)    rail_clamp, off the pad
+        VDD ───┬──────────┬──────────────┬───────────────┬───────────────┬──────────────┐
+               │          │              │               │               │              │
+            MP_PAD    pad_clamp      trigger_n        clamp_n         trigger_p       clamp_p
+ PAD ───┬──────┤      NMOS 2000 um   rhigh + cmim     NMOS array      cmim + rhigh    PMOS array
+        │      │      gate on cmim   inverter ──────► gate_n          inverter ─────► gate_p
+ (bond  │   MN_PAD    and rppd           │               │               │              │
+  pad)  │      │          │              │               │               │              │
+        VSS ───┴──────────┴──────────────┴───────────────┴───────────────┴──────────────┘
+        esd_pad (pad cell)               rail_clamp, off the pad
 ```
 
 The cells are listed below. pad_devices and clamp_n are drawn and pass DRC
-and LVS, and the other three are simulated as schematics.
+and LVS, and the other four are simulated as schematics.
 
 | Cell | Source | Ports | Content |
 |---|---|---|---|
 | pad_devices | xschem/pad_devices.sch, layout/pad_devices.tcl | PAD VDD VSS | bond pad (TopMetal2, 80 um, 66 um opening), MN_PAD 520 um (52 x 10 um, L 0.45 um), MP_PAD 580 um (58 x 10 um, L 0.4 um), one instance a finger with the drawn junctions, a guard ring and a collector ring round each device, 17,048 um2 |
+| pad_clamp | xschem/pad_clamp.sch | VDD VSS | 10 units of sg13_hv_nmos 200 um, L 0.45 um (2000 um), gate coupled to VDD by cap_cmim 4 pF and held to VSS by rppd 200 Ohm, on the pad cell's rails for CDM |
 | clamp_n | xschem/clamp_n.sch, layout/clamp_n.tcl | VDD VSS GATE | 20 units of sg13_hv_nmos 200 um, L 0.45 um (4000 um), gate strap fed from the middle, 5,847 um2 |
 | clamp_p | xschem/clamp_p.sch | VDD VSS GATE | 120 units of sg13_hv_pmos 200 um, L 0.4 um (24000 um) |
 | trigger_n | xschem/trigger_n.sch | VDD VSS GATE | rhigh 1 MOhm from VDD, cap_cmim 3.7 pF to VSS, inverter 240 um / 80 um |
 | trigger_p | xschem/trigger_p.sch | VDD VSS GATE | cap_cmim 3.1 pF from VDD, rhigh 1 MOhm to VSS, inverter 160 um / 480 um |
-| esd_pad | spice/esd_pad.spice | PAD VDD VSS | pad_devices with the resistance of its drawn HBM paths at the corner's metal |
+| esd_pad | spice/esd_pad.spice | PAD VDD VSS | pad_devices with the resistance of its drawn HBM paths at the corner's metal, and pad_clamp across its rails |
 | rail_clamp | spice/rail_clamp.spice | VDD VSS | both detectors and clamps, the drawn clamp_n metal resistance, the estimated clamp_p metal resistance, and the estimated gate and bus routes between cells |
 
 ## 2. Results
@@ -104,6 +105,9 @@ voltage and the pad capacitance.
 | nd_error, model ND peak against transistors | at most 2% | 0.142% | slow_cold | model bench | model against mixed | met |
 | ps_wave, rms of the model's PS pad voltage against transistors, 2 ns to 100 ns | at most 100 mV | 13.47 mV | slow_cold | model bench | model against mixed | met |
 | nd_wave, rms of the model's ND pad voltage against transistors, 2 ns to 100 ns | at most 100 mV | 17.83 mV | slow_cold | model bench | model against mixed | met |
+| cdm_gate_250, protected gate in a 250 V CDM event, either sign | at most 7 V | 14.69 V | slow_cold | CI | mixed | not met (13.58 V typical, 13.15 V fast_hot) |
+| cdm_gate_500, protected gate in a 500 V CDM event, either sign | at most 7 V | 23.17 V | slow_cold | CI | mixed | not met (20.96 V typical, 19.86 V fast_hot) |
+| cdm_rail, pad cell VDD-VSS in a 500 V CDM event | at most 7 V | 4.93 V | fast_hot | CI | mixed | met |
 | release, hot plug to both gates released and VDD within 1% | at most 30 us | 11.55 us | slow_cold | CI | mixed | met |
 | pad_cap_slow_hot, slow transistors at 85 C | at most 600 fF | 566.6 fF | slow_cold, 85 C | CI | extracted | met |
 | pad_cap of the drawn pad_devices alone (pad_devices.toml) | at most 600 fF | 559.3 fF | slow_cold | CI | extracted | met, DRC and LVS clean |
@@ -199,7 +203,7 @@ The records below run outside CI, each from its make target.
 | `make supply-ramp-crossings` | the same record at the five corner crossings, two at a time | doc/design_notes.rst, section 18, and doc/datasheet.rst, section 3.1 |
 | `make crossings` | every bench once at the five corner crossings | doc/design_notes.rst, section 13 |
 | `make hd-check` | hd at typical with reltol 1e-5 and a 0.25 ns step | doc/design_notes.rst, section 14 |
-| `make cap-max` | pad capacitance with the nominal wiring scaled by 1.23, the largest ratio of maximum to target metal capacitance in the kit's process specification, at four corners | doc/design_notes.rst, section 19, and doc/datasheet.rst, section 6 |
+| `make cap-max` | pad capacitance with the nominal wiring scaled by 1.23, the largest ratio of maximum to target metal capacitance in the kit's process specification, at four corners | doc/design_notes.rst, section 19, and doc/datasheet.rst, section 7 |
 | `make plots` | datasheet plots of the pad capacitance, the PS zap, the peak against HBM level and both drawn cells | doc/plots/, doc/datasheet.rst |
 | `make plot-layouts` | the layout plots alone, with the ring detail of pad_devices | doc/plots/, doc/datasheet.rst |
 | `make hot-metal` | the zap at the slow-hot crossing with the path metal 23% above its high end | doc/design_notes.rst, section 22 |
@@ -241,7 +245,7 @@ voltages of a PS or ND zap at any level. It reads every fitted number at time
 zero from a parameter file, which the model bench writes at each corner
 (build/signoff/esd_pad/spec/model/CORNER/esd_pad_model.param after `make
 test`). The ports, the laws and the agreement with the transistors are in
-doc/datasheet.rst, section 7.
+doc/datasheet.rst, section 8.
 
 ```
 iverilog -g2012 -o sim.vvp model/esd_pad_model.sv my_testbench.sv
@@ -271,9 +275,10 @@ SIGNOFF OPEN has every failure on the pending list.
 
 ps_peak and nd_peak are not met (8.59 V and 8.69 V at slow_cold against
 7 V, out of reach in the specification's lock, each with three recorded
-attempts), and the CDM bench and the negative-swing pad are not built, so
-the design is not signed off. signoff/pending lists these four items and
-nothing else.
+attempts), the CDM gate rows are not met (14.69 V at 250 V and 23.17 V at
+500 V at slow_cold against 7 V, with three recorded attempts), and the
+negative-swing pad is not built, so the design is not signed off.
+signoff/pending lists these five items and nothing else.
 pad_devices, pad_devices_hc and clamp_n end in SIGNOFF PASS.
 
 Verdict of `signoff run signoff/esd_pad.toml` in CI: SIGNOFF OPEN
