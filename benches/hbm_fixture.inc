@@ -17,6 +17,13 @@ Rrail_vdd  vdd_pad  vdd_die  0.5
 Rrail_vss  vss_die  vss_pad  0.5
 Xrail      vdd_die  vss_die  rail_clamp
 Xinput     vss_pad  pad_die  vss_pad  vss_pad  sg13_hv_nmos w=10u l=0.45u ng=1
+
+* The local clamp sits on the rail buses beside the pad cell and holds
+* VDD-VSS in a CDM event, before the rail clamp's detector turns on. It is
+* placed here rather than in esd_pad, so that the benches of the pad cell
+* alone keep to its drawn cell. It carries about 1 A for under a nanosecond,
+* so its bus taps are left out.
+Xlocal     vdd_pad  vss_pad  pad_clamp
 .ends die
 
 * ------------------------------------------------------------------------------

@@ -2076,3 +2076,18 @@ drew 1.05 uA at most over its 10 samples, and the model's ps_error_pct read 0.11
 project's row cdm_rail holds the pad cell's VDD-VSS in a 500 V event to the
 7 V of the rail rows. A planted fault that labels the clamp's drains with a
 net that joins nothing fails that row (8.04 V at typical).
+
+25.4 Failures met
+-----------------
+
+KLU took the cdm bench from 64 s to 56 s of CPU at typical, but it stopped
+with "timestep too small" at the spark's collapse in a +100 V event of the
+level search, which the default solver runs through. The bench therefore
+stays on the default solver.
+
+The local clamp was first placed inside esd_pad. The pad cell's own
+configurations (pad_devices.toml and pad_devices_hc.toml) list only the drawn
+pad_devices, so their padcap bench stopped on the unknown pad_clamp. The
+clamp now sits in the die of the benches across the pad cell's rails, where
+it gives the same CDM figures to 1 mV, and the benches of the pad cell alone
+keep to its drawn cell.

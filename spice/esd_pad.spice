@@ -151,9 +151,4 @@ Rstrap_vss  VSS      vss_dev
 
 Xdevices    pad_dev  vdd_dev  vss_dev  pad_devices
 
-* The local clamp sits on the rail buses beside the cell and holds VDD-VSS
-* in a CDM event, before the rail clamp's detector turns on. It carries about
-* 1 A for under a nanosecond, so its bus taps are left out.
-Xlocal      VDD      VSS      pad_clamp
-
 .ends esd_pad

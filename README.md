@@ -39,12 +39,12 @@ and LVS, and the other four are simulated as schematics.
 | Cell | Source | Ports | Content |
 |---|---|---|---|
 | pad_devices | xschem/pad_devices.sch, layout/pad_devices.tcl | PAD VDD VSS | bond pad (TopMetal2, 80 um, 66 um opening), MN_PAD 520 um (52 x 10 um, L 0.45 um), MP_PAD 580 um (58 x 10 um, L 0.4 um), one instance a finger with the drawn junctions, a guard ring and a collector ring round each device, 17,048 um2 |
-| pad_clamp | xschem/pad_clamp.sch | VDD VSS | 10 units of sg13_hv_nmos 200 um, L 0.45 um (2000 um), gate coupled to VDD by cap_cmim 4 pF and held to VSS by rppd 200 Ohm, on the pad cell's rails for CDM |
+| pad_clamp | xschem/pad_clamp.sch | VDD VSS | 10 units of sg13_hv_nmos 200 um, L 0.45 um (2000 um), gate coupled to VDD by cap_cmim 4 pF and held to VSS by rppd 200 Ohm, beside the pad cell on its rails for CDM, placed in the die of the benches |
 | clamp_n | xschem/clamp_n.sch, layout/clamp_n.tcl | VDD VSS GATE | 20 units of sg13_hv_nmos 200 um, L 0.45 um (4000 um), gate strap fed from the middle, 5,847 um2 |
 | clamp_p | xschem/clamp_p.sch | VDD VSS GATE | 120 units of sg13_hv_pmos 200 um, L 0.4 um (24000 um) |
 | trigger_n | xschem/trigger_n.sch | VDD VSS GATE | rhigh 1 MOhm from VDD, cap_cmim 3.7 pF to VSS, inverter 240 um / 80 um |
 | trigger_p | xschem/trigger_p.sch | VDD VSS GATE | cap_cmim 3.1 pF from VDD, rhigh 1 MOhm to VSS, inverter 160 um / 480 um |
-| esd_pad | spice/esd_pad.spice | PAD VDD VSS | pad_devices with the resistance of its drawn HBM paths at the corner's metal, and pad_clamp across its rails |
+| esd_pad | spice/esd_pad.spice | PAD VDD VSS | pad_devices with the resistance of its drawn HBM paths at the corner's metal |
 | rail_clamp | spice/rail_clamp.spice | VDD VSS | both detectors and clamps, the drawn clamp_n metal resistance, the estimated clamp_p metal resistance, and the estimated gate and bus routes between cells |
 
 ## 2. Results
