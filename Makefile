@@ -20,8 +20,9 @@ CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
 .PHONY: all netlists layouts extractions benches check-measure check-fit check-model \
-        check-summary check-cuts check-cpu-profile test cpu-profile records pad-drop \
-        hbm-sweep supply-ramp supply-ramp-crossings crossings hd-check cap-max hot-metal \
+        check-summary check-cuts check-cpu-profile check-cdm-levels test cpu-profile records \
+        pad-drop hbm-sweep supply-ramp supply-ramp-crossings crossings hd-check cap-max \
+        hot-metal cdm-levels \
         plots plot-layouts plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
@@ -132,6 +133,9 @@ check-model:
 check-cpu-profile:
 	tests/cpu_profile/run
 
+check-cdm-levels:
+	tests/cdm_levels/run
+
 # the cut counts of the path resistors against the drawn cells
 check-cuts: layouts
 	tests/cuts/run
@@ -144,7 +148,7 @@ PROFILE  := build/cpu_profile/esd_pad.profile
 PROFILED := $(PROFILER) run --out $(PROFILE) --root build/signoff/esd_pad --
 
 test: netlists layouts extractions check-measure check-fit check-model check-summary \
-      check-cuts check-cpu-profile
+      check-cuts check-cpu-profile check-cdm-levels
 	@rm -f $(PROFILE)
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
