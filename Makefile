@@ -268,6 +268,21 @@ hot-metal: netlists layouts
 	    { cat build/records/hot-metal.log; exit 1; }
 	@grep -e '^zap slow_cold[^:]*: ' -e '^row [a-z]*_pad_slow_hot' build/records/hot-metal.log
 
+# Highest CDM level holding 7 V across the protected gate, by bisection on a
+# 10 V grid for each case and polarity. A corner that errs fails the record,
+# and the levels of the three corners are then printed as one table.
+CDM_JOBS   ?= 3
+CDM_LEVELS := benches/records/cdm_levels.py
+
+cdm-levels: netlists layouts
+	$(call run_corners,records/cdm_levels.toml,cdm_levels,$(CORNERS),$(CDM_JOBS))
+	@for corner in $(CORNERS); do \
+	    log=build/records/$@.$$corner.log; \
+	    [ "$$(cat build/records/$@.$$corner.status)" = 0 ] || \
+	        { cat $$log build/records/$@.$$corner/spec/cdm_levels/$$corner/command.log; exit 1; }; \
+	done
+	@$(CDM_LEVELS) table $(foreach corner,$(CORNERS),build/records/$@.$(corner)/spec/cdm_levels/$(corner)/cdm_levels.dat)
+
 # ------------------------------------------------------------------------------
 # Datasheet plots
 # ------------------------------------------------------------------------------
