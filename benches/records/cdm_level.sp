@@ -23,9 +23,8 @@ Xplate    vdd_die  vss_die  plate    cdm_plate
 Xhead     pad_b    plate    cdm_head
 Cdecap    vdd_die  vss_die  {c_decap}
 
-* KLU took an event at -250 V, typical, from 14.2 s to 12.2 s of CPU and
-* moved the gate figure by 0.1 mV.
-.option klu
+* Sparse, as in the cdm bench. KLU stopped with timestep too small at the
+* spark's collapse in the +100 V event at typical, which Sparse runs through.
 
 .control
 set num_threads=1
