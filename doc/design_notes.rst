@@ -1869,3 +1869,210 @@ is missing or not given. tests/model/run checks the testbench's PS and ND rows a
 series law of the die from 1 ns to 20 ns and refuses a missing +nd_out.
 ``make check-fit`` and ``make check-model`` pass. No CI run and no
 ``signoff run`` of esd_pad has been made on these rows.
+
+26. CDM levels
+==============
+
+``make cdm-levels`` records the highest CDM level at which the protected
+gate holds 7 V, at the three locked corners. The gate figure is that of
+benches/measure/cdm_peak.inc, the larger of the pad-to-VSS and VDD-to-pad
+voltage of the pad cell over the event. Each event is the circuit of the cdm
+bench (benches/records/cdm_level.sp, with the fixture of
+benches/cdm_fixture.inc and the die of benches/hbm_fixture.inc) and runs as
+its own ngspice job. benches/records/cdm_levels.py places the corner's
+header and cells after the deck's title line, sets the level, the charge
+split and the decoupling by alterparam after the fixture's own .param lines,
+and bisects. It is the command bench cdm_levels of records/cdm_levels.toml,
+which includes the sign-off configuration, so pad_devices and clamp_n are
+extracted and the other cells come from their schematics. The die is read
+from spice/esd_pad.spice and spice/rail_clamp.spice at each run.
+
+The cases are given in the table below. The decoupling sits between vdd_die
+and vss_die, the die's supply pins.
+
+.. list-table:: Cases of the CDM level search
+   :header-rows: 1
+
+   * - Case
+     - Decoupling
+     - cdm_split
+   * - alone
+     - none
+     - 1 (4 pF from VSS to the plate in a positive event, from VDD in a negative one)
+   * - decap_100p
+     - 100 pF
+     - 1
+   * - decap_1n
+     - 1 nF
+     - 1
+   * - split
+     - none
+     - -1 (the other way)
+
+Each case is searched in both polarities. The level of a polarity is the
+highest level on a 10 V grid from 0 V to 1000 V whose event holds 7 V, found
+by bisection in at most 7 events. 0 V is taken as held and 1000 V as failed,
+and neither is simulated. A search in which every event held is printed as
+990 V or more. The level of a case is the lower of its two polarities. An
+event fails the record when ngspice exits non-zero, reports an error, a
+timestep too small or a singular matrix, prints a figure other than exactly
+once or not as a number, or stops before the deck's 4 ns.
+
+Bisection needs the gate figure to rise with the level. This was checked
+once on the die alone at typical, from 50 V to 500 V in 50 V steps
+(``signoff sim records/cdm_levels.toml cdm_grid --corner typical -j 1`` on
+6e31d00, 311 s of CPU, pad_devices and clamp_n extracted, the rest from
+schematics). The figure rises at every step in both polarities, as the table
+below shows. The search also fails when the events that it ran do not rise
+with the level. The first event of every search, at 500 V, failed at every
+corner, so every search fell within the range of that check.
+
+.. list-table:: Gate figure against CDM level, die alone, typical
+   :header-rows: 1
+
+   * - Level
+     - Positive
+     - Negative
+   * - 50 V
+     - 4.003 V
+     - 3.927 V
+   * - 100 V
+     - 6.985 V
+     - 6.717 V
+   * - 150 V
+     - 9.599 V
+     - 9.230 V
+   * - 200 V
+     - 11.755 V
+     - 11.455 V
+   * - 250 V
+     - 13.583 V
+     - 13.289 V
+   * - 300 V
+     - 15.197 V
+     - 14.791 V
+   * - 350 V
+     - 16.692 V
+     - 16.048 V
+   * - 400 V
+     - 18.210 V
+     - 17.122 V
+   * - 450 V
+     - 19.623 V
+     - 18.133 V
+   * - 500 V
+     - 20.957 V
+     - 19.068 V
+
+The levels are given below (``make cdm-levels CDM_JOBS=2`` on 6e31d00,
+pad_devices and clamp_n extracted, the rest from schematics, with the local
+clamp of 137b6c6 on the pad cell's rails).
+
+.. list-table:: Highest CDM level holding 7 V across the protected gate
+   :header-rows: 1
+
+   * - Corner
+     - Case
+     - Positive
+     - Negative
+     - Level
+   * - typical
+     - alone
+     - 100 V
+     - 100 V
+     - 100 V
+   * - typical
+     - decap_100p
+     - 110 V
+     - 120 V
+     - 110 V
+   * - typical
+     - decap_1n
+     - 110 V
+     - 120 V
+     - 110 V
+   * - typical
+     - split
+     - 70 V
+     - 80 V
+     - 70 V
+   * - slow_cold
+     - alone
+     - 90 V
+     - 90 V
+     - 90 V
+   * - slow_cold
+     - decap_100p
+     - 100 V
+     - 110 V
+     - 100 V
+   * - slow_cold
+     - decap_1n
+     - 110 V
+     - 110 V
+     - 110 V
+   * - slow_cold
+     - split
+     - 70 V
+     - 70 V
+     - 70 V
+   * - fast_hot
+     - alone
+     - 100 V
+     - 110 V
+     - 100 V
+   * - fast_hot
+     - decap_100p
+     - 120 V
+     - 130 V
+     - 120 V
+   * - fast_hot
+     - decap_1n
+     - 120 V
+     - 130 V
+     - 120 V
+   * - fast_hot
+     - split
+     - 80 V
+     - 80 V
+     - 80 V
+
+The die alone holds 7 V up to 90 V at slow_cold and 100 V at the other
+corners, far below the 250 V and 500 V of the cdm bench. Chip decoupling
+gains 10 V to 20 V, and 1 nF gains at most 10 V more than 100 pF. At 110 V at typical
+with 1 nF the pad cell's VDD-VSS peaks at 0.61 V while the gate sees
+6.57 V, so the figure is then the pad device drop at about 1 A of pin
+current, which no capacitance on the rails lowers. The split taken the
+other way gives the lowest levels (70 V to 80 V), because the larger share
+of the charge then has to cross the local and rail clamps to reach the pad
+device that conducts. The pad cell's VDD-VSS reaches 2.50 V at 70 V there,
+against 1.98 V at 90 V on the die alone (typical, positive). At the next
+10 V step above each level the gate figure exceeds 7 V by 0.02 V to 0.55 V.
+
+The first run of the record used KLU, which in single runs took the event
+at -250 V at typical from 14.2 s to 12.2 s of CPU and moved its gate figure
+by 0.1 mV.
+It then stopped with timestep too small at 0.1 ns, the spark's collapse, in
+the +100 V event on the die alone at typical, and the search failed there as
+it must. The deck is back on Sparse, as the cdm bench is, and every figure
+above comes from Sparse.
+
+``make cdm-levels CDM_JOBS=2`` ran 162 events in 1546 s of wall time and
+2277 s of user and 15 s of system CPU, about 14.1 s of CPU an event, on a
+machine of 8 cores shared with other work. The default CDM_JOBS of 3 runs
+the three corners at once.
+
+tests/cdm_levels/run (``make check-cdm-levels``, part of ``make test``) runs
+the search against a stand-in ngspice, tests/cases/cdm_levels_fake_ngspice.py,
+whose gate figure crosses 7 V at known thresholds that differ with the
+polarity, the split and the decoupling. It checks every level found to the
+volt, the case level taken from the negative side in three cases and from
+the positive side in the split case, and a search with no failing event
+flagged open. It refuses a garbled, missing or doubled figure, a non-zero
+exit, a timestep too small, a transient that stops at 2.5 ns, a negative
+figure, a figure that falls with the level, an unset corner and a missing
+deck. It checks the bisection on thresholds across the whole range and its
+7 events at most, and the table on result files of one and two corners,
+refusing a missing case, a garbled line, a missing file and a corner given
+twice. ``make check-cdm-levels`` passes with 50 checks. No CI run and no
+``signoff run`` has been made on this record.
