@@ -162,8 +162,8 @@ resistance) and fast_hot (ff, 3.6 V, 85 C, bcs passives, low-end metal
 resistance). The metal resistance is that of the path resistors in
 esd_pad.spice and rail_clamp.spice, which take the values of the kit's
 extraction rules at the corner. Ratings
-beyond this range (DC pad current, supply above 3.6 V, CDM) are not
-characterised. A pad swinging below VSS needs the negative-swing pad, which is
+beyond this range (DC pad current, supply above 3.6 V) are not
+characterised, and CDM only by the levels of section 9.1. A pad swinging below VSS needs the negative-swing pad, which is
 not built.
 
 3.1 Application limits
@@ -831,7 +831,8 @@ signoff/pending, and the pad holds 7 V up to the HBM levels of section 5.
 
 The items below are not built or not covered.
 
-* A CDM bench of the pad is not built, so no CDM figure is given.
+* No row judges a CDM figure. Section 9 gives the CDM levels from their
+  record.
 * A second pad for a negative-swing input is not built.
 * clamp_p, trigger_n and trigger_p are simulated as schematics. Only
   pad_devices and clamp_n are drawn, and clamp_p's metal resistance is an
@@ -851,3 +852,96 @@ The items below are not built or not covered.
 
 The open rows and the parts not built are listed in signoff/pending, which
 .ci/run prints.
+
+9. CDM
+======
+
+9.1 CDM levels
+--------------
+
+A field-induced CDM event charges the die against a field plate, 4 pF from
+the charged rail and 1 pF from the other (VSS for a positive event, VDD for
+a negative one), and discharges it through the pad pin. The protected input
+is the gate of an hv NMOS on the pad, with its source on the pad cell's VSS,
+and it is taken to hold when the larger of the pad-to-VSS and VDD-to-pad
+voltage of the pad cell stays at or below 7 V over the event. The table
+gives the highest level on a 10 V grid that holds, for each polarity, on the
+die alone, with 100 pF and with 1 nF of chip decoupling between VDD and VSS
+at the supply pins, and on the die alone with the plate capacitances the
+other way round. The level of a case is the lower of its two polarities
+(``make cdm-levels`` on 6e31d00, pad_devices and clamp_n extracted, the rest
+from schematics, doc/design_notes.rst, section 26).
+
+.. list-table:: Highest CDM level holding 7 V across the protected gate
+   :header-rows: 1
+   :widths: 16 34 16 16 18
+
+   * - Corner
+     - Case
+     - Positive
+     - Negative
+     - Level
+   * - typical
+     - die alone
+     - 100 V
+     - 100 V
+     - 100 V
+   * - typical
+     - 100 pF decoupling
+     - 110 V
+     - 120 V
+     - 110 V
+   * - typical
+     - 1 nF decoupling
+     - 110 V
+     - 120 V
+     - 110 V
+   * - typical
+     - die alone, split the other way
+     - 70 V
+     - 80 V
+     - 70 V
+   * - slow_cold
+     - die alone
+     - 90 V
+     - 90 V
+     - 90 V
+   * - slow_cold
+     - 100 pF decoupling
+     - 100 V
+     - 110 V
+     - 100 V
+   * - slow_cold
+     - 1 nF decoupling
+     - 110 V
+     - 110 V
+     - 110 V
+   * - slow_cold
+     - die alone, split the other way
+     - 70 V
+     - 70 V
+     - 70 V
+   * - fast_hot
+     - die alone
+     - 100 V
+     - 110 V
+     - 100 V
+   * - fast_hot
+     - 100 pF decoupling
+     - 120 V
+     - 130 V
+     - 120 V
+   * - fast_hot
+     - 1 nF decoupling
+     - 120 V
+     - 130 V
+     - 120 V
+   * - fast_hot
+     - die alone, split the other way
+     - 80 V
+     - 80 V
+     - 80 V
+
+Near these levels the gate figure is mostly the drop of the conducting pad
+device at about 1 A of pin current, so decoupling raises them by 20 V at
+most. The kit's models carry no snapback, and these levels rest on them.

@@ -179,8 +179,8 @@ can't read stops it. From a clean clone, `make SIM_JOBS=2` took 15 min 0 s
 left the transients, and ended with 17 rows met, 2 missed (ps_peak and
 nd_peak) and 14 not judged at typical. `make test` is the CI check: it
 builds from source, runs the tests of the bench measurements, the model
-fit, the model, the bench summary, the CPU profiler and the cut counts of
-the path resistors against the drawn GDS, and then `signoff run` on each configuration in signoff/ (esd_pad,
+fit, the model, the bench summary, the CPU profiler, the CDM level search and
+the cut counts of the path resistors against the drawn GDS, and then `signoff run` on each configuration in signoff/ (esd_pad,
 pad_devices, pad_devices_hc and clamp_n). Before the sign-off it extracts
 the pad cell a second time in the kit's high-capacitance style into
 build/extracted/ for pad_devices_hc.
@@ -203,6 +203,7 @@ The records below run outside CI, each from its make target.
 | `make plots` | datasheet plots of the pad capacitance, the PS zap, the peak against HBM level and both drawn cells | doc/plots/, doc/datasheet.rst |
 | `make plot-layouts` | the layout plots alone, with the ring detail of pad_devices | doc/plots/, doc/datasheet.rst |
 | `make hot-metal` | the zap at the slow-hot crossing with the path metal 23% above its high end | doc/design_notes.rst, section 22 |
+| `make cdm-levels` | highest CDM level holding 7 V across the protected gate, die alone, with 100 pF and 1 nF of decoupling and with the charge split the other way, both polarities, three corners | doc/design_notes.rst, section 26, and doc/datasheet.rst, section 9.1 |
 | `make cpu-profile` | CPU seconds of each run folder of the esd_pad sign-off, largest first, with the core count, the wall time and the total CPU time | build/cpu_profile/esd_pad.profile |
 
 `make plots` runs `make hbm-sweep` and the model bench at the three corners,
@@ -259,7 +260,7 @@ PDK_ROOT (default /opt/pdk).
 | xschem | netlists of the leaf cells |
 | magic | both layouts, from layout/*.tcl |
 | ngspice | every bench, with the kit's OSDI models |
-| python3 | tests of the bench measurements, the fit, the model, the bench summary, the cut counter and the CPU profiler (tests/*/run), the model bench's fit, the bench summary of `make`, the CPU profiler (benches/cpu_profile.py) and the venv of `make plots` |
+| python3 | tests of the bench measurements, the fit, the model, the bench summary, the cut counter, the CPU profiler and the CDM level search (tests/*/run), the CDM level search (benches/records/cdm_levels.py), the model bench's fit, the bench summary of `make`, the CPU profiler (benches/cpu_profile.py) and the venv of `make plots` |
 | iverilog, vvp | Icarus Verilog 13, the SystemVerilog model of the pad, its tests and the model bench |
 | $PYTHON_EXE | a Python with the klayout module (default /opt/eda/bin/python3), for layout/count_cuts.py, which counts the cuts of the path resistors on the drawn GDS |
 | make, sed, grep, awk, patch | build and planted faults |
