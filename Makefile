@@ -20,8 +20,9 @@ CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := zap padcap hbm_ps hbm_nd ramp leakage padleak hd model
 
 .PHONY: all netlists layouts extractions benches check-measure check-fit check-model \
-        check-summary check-cuts check-cpu-profile test cpu-profile records pad-drop \
-        hbm-sweep supply-ramp supply-ramp-crossings crossings hd-check cap-max hot-metal \
+        check-summary check-cuts check-cpu-profile check-cdm-levels test cpu-profile records \
+        pad-drop hbm-sweep supply-ramp supply-ramp-crossings crossings hd-check cap-max \
+        hot-metal cdm-levels \
         plots plot-layouts plot-models clean
 
 # a rule that fails after writing its target must not leave it to pass later
@@ -132,6 +133,9 @@ check-model:
 check-cpu-profile:
 	tests/cpu_profile/run
 
+check-cdm-levels:
+	tests/cdm_levels/run
+
 # the cut counts of the path resistors against the drawn cells
 check-cuts: layouts
 	tests/cuts/run
@@ -144,7 +148,7 @@ PROFILE  := build/cpu_profile/esd_pad.profile
 PROFILED := $(PROFILER) run --out $(PROFILE) --root build/signoff/esd_pad --
 
 test: netlists layouts extractions check-measure check-fit check-model check-summary \
-      check-cuts check-cpu-profile
+      check-cuts check-cpu-profile check-cdm-levels
 	@rm -f $(PROFILE)
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -263,6 +267,21 @@ hot-metal: netlists layouts
 	@grep -q '^zap slow_cold[^:]*: .*ps_pad_v=.*nd_pad_v=' build/records/hot-metal.log || \
 	    { cat build/records/hot-metal.log; exit 1; }
 	@grep -e '^zap slow_cold[^:]*: ' -e '^row [a-z]*_pad_slow_hot' build/records/hot-metal.log
+
+# Highest CDM level holding 7 V across the protected gate, by bisection on a
+# 10 V grid for each case and polarity. A corner that errs fails the record,
+# and the levels of the three corners are then printed as one table.
+CDM_JOBS   ?= 3
+CDM_LEVELS := benches/records/cdm_levels.py
+
+cdm-levels: netlists layouts
+	$(call run_corners,records/cdm_levels.toml,cdm_levels,$(CORNERS),$(CDM_JOBS))
+	@for corner in $(CORNERS); do \
+	    log=build/records/$@.$$corner.log; \
+	    [ "$$(cat build/records/$@.$$corner.status)" = 0 ] || \
+	        { cat $$log build/records/$@.$$corner/spec/cdm_levels/$$corner/command.log; exit 1; }; \
+	done
+	@$(CDM_LEVELS) table $(foreach corner,$(CORNERS),build/records/$@.$(corner)/spec/cdm_levels/$(corner)/cdm_levels.dat)
 
 # ------------------------------------------------------------------------------
 # Datasheet plots

@@ -135,6 +135,11 @@ Each case below was found by reading the plan against the specification and the 
      - medium
      - Judged on the kit's own high-capacitance extraction. TopMetal1 under the opening alone gave back 0.7 fF, because its inner edge then fringes to the substrate, so the whole TopMetal1 of the pad went instead (design notes, sections 16 and 19). The bound with every metal at its maximum is recorded, 623.9 fF, and not held by a row.
      - pad_devices_hc.toml, ``make cap-max``
+   * - D1
+     - A CDM discharge reaches the protected gate on the pad. In a negative event the current reaches the charged VSS network through MP_PAD, the VDD rail and a rail clamp whose detector has not turned on in the first few hundred picoseconds. The cdm bench put 15.56 V across the gate at 250 V and 24.58 V at 500 V at typical on the present pad, with the pad cell's VDD-VSS at 8.42 V.
+     - high
+     - The local clamp pad_clamp (2000 um gate-coupled hv NMOS, 4 pF and 200 Ohm) holds the pad cell's VDD-VSS to 4.79 V to 4.93 V at 500 V, met by the project row cdm_rail, and takes 2 V to 4 V off the gate. The gate rows stay unmet (13.58 V and 20.96 V at typical): the pad device drop at the CDM current sets them. Three secondary-stage attempts are recorded, and the one that holds 7 V adds 52 fF, which the pad capacitance rows cannot take (design notes, section 25). Both gate rows stand in signoff/pending with their figures. The datasheet states that the kit's models have no snapback.
+     - cdm bench (cdm_gate_250, cdm_gate_500, cdm_rail) at every corner, fault pad_clamp_open, ``make cdm-levels``, records/attempts/cdm_secondary_*.rst
    * - E1
      - The threshold fixture doubled the CPU time of every HBM deck. Each zap, hbm_ps and hbm_nd run carried a second clamp_n (400 extracted devices) and clamp_p for the DC sweep of the thresholds, evaluated at every step of the transients, and a clean CI run took 153 CPU minutes on one machine of the kind.
      - high
@@ -150,3 +155,23 @@ Each case below was found by reading the plan against the specification and the 
      - medium
      - The lock names three records under records/attempts/, written from design notes 10 and 11. The sign-off report shows both rows as unmet and out of reach.
      - the spec group of ``signoff run signoff/esd_pad.toml``
+   * - F1
+     - A die charged to the CDM level failed its operating point, so the event could not start from the charged state.
+     - medium
+     - The fixture holds the die at 0 V and drives the field plate to minus the level, which gives the same charge on each network and the same discharge (design notes, section 25).
+     - cdm bench, test case cdm_source_short
+   * - F2
+     - KLU stopped with "timestep too small" at the spark's collapse in a +100 V event of the level search.
+     - medium
+     - The cdm bench and the level deck keep the default solver, which runs through every event at every corner.
+     - cdm bench, ``make cdm-levels``
+   * - F3
+     - The local clamp placed inside esd_pad broke the padcap bench of pad_devices.toml and pad_devices_hc.toml, which list only the drawn pad cell, on the unknown subcircuit pad_clamp.
+     - high
+     - The clamp sits in the die of the benches across the pad cell's rails, with the same CDM figures to 1 mV.
+     - padcap of pad_devices.toml and pad_devices_hc.toml in CI
+   * - F4
+     - The widest secondary stage that fits the pad capacitance (500 Ohm and a 2 x 1 um pair) leaves 0.23 fF at the slow-hot crossing on the high-capacitance extraction before its drawn route, adds 22% to the input noise with a 1 kOhm source, and leaves the gate at 15.3 V at 500 V.
+     - medium
+     - Not kept: it does not meet a row, and its route would exceed the capacitance left. Its figures stand in its record for a chip with room for more pad capacitance.
+     - records/attempts/cdm_secondary_small.rst, design notes, section 25.5
