@@ -302,7 +302,7 @@ and model is the SystemVerilog model with parameters fitted from mixed runs.
 The sign-off report calls a row met "on the schematic" when any cell of its
 run comes from a schematic, so every mixed row reads that way there. The run
 named CI is ``signoff run`` of each configuration, started by ``make test``
-in .ci/run on a clean clone.
+in .ci/run on a clean clone of 2f89558 with an empty HOME.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -317,14 +317,14 @@ in .ci/run on a clean clone.
      - Status
    * - protect_tt, rail peak over the PS, ND and VDD-to-VSS zaps
      - at most 7 V
-     - 2.20 V
+     - 1.93 V
      - typical
      - mixed
      - CI
      - met
    * - protect, the same at every corner
      - at most 7 V
-     - 2.34 V
+     - 2.01 V
      - slow_cold
      - mixed
      - CI
@@ -366,21 +366,21 @@ in .ci/run on a clean clone.
      - met
    * - pclamp_on, clamp_p gate above threshold after the edge
      - at least 500 ns
-     - 762 ns
+     - 763 ns
      - slow_cold
      - mixed, 10 mismatch samples
      - CI
      - met
    * - ramp_current, 0.1 ms supply ramp
      - at most 100 uA
-     - 1.55 uA
+     - 1.73 uA
      - fast_hot
      - mixed, 10 mismatch samples
      - CI
      - met
    * - supply_leakage, 3.3 V, 27 C
      - at most 2 uA
-     - 0.0065 uA
+     - 0.0067 uA
      - typical
      - mixed
      - CI
@@ -408,16 +408,13 @@ in .ci/run on a clean clone.
      - met
    * - model_agreement, PS peak of the model against the transistors
      - at most 10%
-     - 0.16%
+     - 0.15%
      - fast_hot
      - model against mixed
      - CI
      - met
 
-The project adds the rows below to its own configurations. The four model
-agreement rows come from the run named model bench, ``signoff sim
-signoff/esd_pad.toml model --corner CORNER -j 1`` once at each corner on the
-tree of 76fe106 (section 8), and every other row from the CI run.
+The project adds the rows below to its own configurations, from the CI run.
 
 .. list-table:: Rows of the project's configurations
    :header-rows: 1
@@ -439,31 +436,31 @@ tree of 76fe106 (section 8), and every other row from the CI run.
      - met
    * - ps_error, PS peak of the model against the transistors
      - at most 2%
-     - 0.161%
+     - 0.153%
      - fast_hot
      - model against mixed
-     - model bench
+     - CI
      - met
    * - nd_error, ND peak of the model against the transistors
      - at most 2%
-     - 0.142%
+     - 0.144%
      - slow_cold
      - model against mixed
-     - model bench
+     - CI
      - met
    * - ps_wave, rms difference of the PS pad voltage, 2 ns to 100 ns
      - at most 100 mV
-     - 13.47 mV
-     - slow_cold
+     - 13.59 mV
+     - fast_hot
      - model against mixed
-     - model bench
+     - CI
      - met
    * - nd_wave, rms difference of the ND pad voltage, 2 ns to 100 ns
      - at most 100 mV
-     - 17.83 mV
+     - 18.32 mV
      - slow_cold
      - model against mixed
-     - model bench
+     - CI
      - met
    * - cdm_gate_250, protected gate in a 250 V CDM event, either sign
      - at most 7 V
@@ -488,7 +485,7 @@ tree of 76fe106 (section 8), and every other row from the CI run.
      - met
    * - release, hot plug to both gates released and VDD within 1%
      - at most 30 us
-     - 11.55 us
+     - 11.54 us
      - slow_cold
      - mixed
      - CI
@@ -1026,9 +1023,6 @@ The items below are not built or not covered.
   estimate from clamp_n's plan.
 * The clamp_n_drop row of clamp_n.toml leaves out the 60 mV of drawn metal
   resistance that rail_clamp.spice carries.
-* The model's rows ps_error, nd_error, ps_wave and nd_wave come from the
-  model bench at each corner (section 8) and have not yet been judged in a
-  CI run.
 * The pad capacitance with every metal at its specified maximum (623.9 fF at
   slow_hot, section 7) is recorded and not held.
 * The rail clamps can fire on supply ramps faster than 100 us, and a hot

@@ -1867,8 +1867,11 @@ at the end of a run, a garbled table, a table whose time goes back, a table
 short of the window, a PS table given as the ND one, and an ND table that
 is missing or not given. tests/model/run checks the testbench's PS and ND rows against the
 series law of the die from 1 ns to 20 ns and refuses a missing +nd_out.
-``make check-fit`` and ``make check-model`` pass. No CI run and no
-``signoff run`` of esd_pad has been made on these rows.
+``make check-fit`` and ``make check-model`` pass. The CI run of 2f89558,
+with the local clamp of section 25 in the die, gives ps_error 0.116%, 0.079%
+and 0.153%, nd_error 0.110%, 0.144% and 0.037%, ps_wave 10.12, 12.05 and
+13.59 mV and nd_wave 13.31, 18.32 and 11.19 mV at typical, slow_cold and
+fast_hot, and its fault run fails ps_error with model_no_rail_resistance.
 
 25. CDM bench
 =============
@@ -2076,6 +2079,13 @@ drew 1.05 uA at most over its 10 samples, and the model's ps_error_pct read 0.11
 project's row cdm_rail holds the pad cell's VDD-VSS in a 500 V event to the
 7 V of the rail rows. A planted fault that labels the clamp's drains with a
 net that joins nothing fails that row (8.04 V at typical).
+
+The CI run of 2f89558 confirms the CDM figures above to 0.01 V, and the
+fault fails cdm_rail there. It also shows that the rail peak at the rail
+clamp fell with the local clamp in the die: protect_tt from 2.196 V to
+1.931 V, and protect from 2.341 V to 2.010 V at slow_cold, against the CI run
+of d81134b. Every zap mode's rail peak fell by 0.23 V to 0.26 V at typical,
+while the pad voltages stayed within 1 mV.
 
 25.4 Failures met
 -----------------

@@ -68,30 +68,26 @@ simulated:
 The sign-off report calls a row met "on the schematic" when any cell of its
 run comes from a schematic, so every mixed row reads that way there. The run
 named CI is `signoff run` of each configuration, started by `make test` in
-.ci/run on a clean clone.
+.ci/run on a clean clone of 2f89558 with an empty HOME.
 
 | Row | Limit | Worst figure | At | Run | Source | Status |
 |---|---|---|---|---|---|---|
-| protect_tt, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.20 V | typical | CI | mixed | met |
-| protect, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.34 V | slow_cold | CI | mixed | met |
+| protect_tt, rail peak over PS, ND, VDD-VSS | at most 7 V | 1.93 V | typical | CI | mixed | met |
+| protect, rail peak over PS, ND, VDD-VSS | at most 7 V | 2.01 V | slow_cold | CI | mixed | met |
 | pad_cap, 100 MHz, 0 V to VDD | at most 600 fF | 559.3 fF | slow_cold | CI | extracted | met |
 | pad_cap_flatness | at most 10% | 6.14% | fast_hot | CI | extracted | met |
 | ps_peak, PS pad to VSS at 2 kV | at most 7 V | 8.59 V | slow_cold | CI | mixed | out of reach (7.93 V typical, 7.56 V fast_hot) |
 | nd_peak, ND VDD to pad at 2 kV | at most 7 V | 8.69 V | slow_cold | CI | mixed | out of reach (8.23 V typical, 7.89 V fast_hot) |
 | nclamp_on | at least 500 ns | 620 ns | fast_hot | CI | mixed, mismatch | met |
-| pclamp_on | at least 500 ns | 762 ns | slow_cold | CI | mixed, mismatch | met |
-| ramp_current, 0.1 ms ramp | at most 100 uA | 1.55 uA | fast_hot | CI | mixed, mismatch | met |
-| supply_leakage, 3.3 V, 27 C | at most 2 uA | 0.0065 uA | typical | CI | mixed | met |
+| pclamp_on | at least 500 ns | 763 ns | slow_cold | CI | mixed, mismatch | met |
+| ramp_current, 0.1 ms ramp | at most 100 uA | 1.73 uA | fast_hot | CI | mixed, mismatch | met |
+| supply_leakage, 3.3 V, 27 C | at most 2 uA | 0.0067 uA | typical | CI | mixed | met |
 | pad_leakage, 85 C | at most 20 nA | 11.6 nA | fast_hot | CI | extracted | met |
 | hd2 (stretch) | at most -70 dBc | -92.0 dBc | fast_hot | CI | mixed | met |
 | hd3 (stretch) | at most -70 dBc | -101.4 dBc | fast_hot | CI | mixed | met |
-| model_agreement, model PS peak against transistors | at most 10% | 0.16% | fast_hot | CI | model against mixed | met |
+| model_agreement, model PS peak against transistors | at most 10% | 0.15% | fast_hot | CI | model against mixed | met |
 
-The project's own configurations add the rows below, from the same run
-except the four model agreement rows. Those come from the run named model
-bench, `signoff sim signoff/esd_pad.toml model --corner CORNER -j 1` once at
-each corner on the tree of 76fe106, the model against the transistor netlist
-with pad_devices and clamp_n extracted (doc/design_notes.rst, section 24). The
+The project's own configurations add the rows below, from the same run. The
 pad voltage rows exist because the rail rows alone cannot see a weakened pad
 device. Each holds its mode to at most 5% above the figure recorded at its
 corner, and none has been recorded upward since. The slow_hot column is
@@ -101,14 +97,14 @@ voltage and the pad capacitance.
 | Row | Limit | Worst figure | At | Run | Source | Status |
 |---|---|---|---|---|---|---|
 | model_cap, model pad capacitance through its signal path | at most 600 fF | 558.2 fF | slow_cold | CI | model | met |
-| ps_error, model PS peak against transistors | at most 2% | 0.161% | fast_hot | model bench | model against mixed | met |
-| nd_error, model ND peak against transistors | at most 2% | 0.142% | slow_cold | model bench | model against mixed | met |
-| ps_wave, rms of the model's PS pad voltage against transistors, 2 ns to 100 ns | at most 100 mV | 13.47 mV | slow_cold | model bench | model against mixed | met |
-| nd_wave, rms of the model's ND pad voltage against transistors, 2 ns to 100 ns | at most 100 mV | 17.83 mV | slow_cold | model bench | model against mixed | met |
+| ps_error, model PS peak against transistors | at most 2% | 0.153% | fast_hot | CI | model against mixed | met |
+| nd_error, model ND peak against transistors | at most 2% | 0.144% | slow_cold | CI | model against mixed | met |
+| ps_wave, rms of the model's PS pad voltage against transistors, 2 ns to 100 ns | at most 100 mV | 13.59 mV | fast_hot | CI | model against mixed | met |
+| nd_wave, rms of the model's ND pad voltage against transistors, 2 ns to 100 ns | at most 100 mV | 18.32 mV | slow_cold | CI | model against mixed | met |
 | cdm_gate_250, protected gate in a 250 V CDM event, either sign | at most 7 V | 14.69 V | slow_cold | CI | mixed | not met (13.58 V typical, 13.15 V fast_hot) |
 | cdm_gate_500, protected gate in a 500 V CDM event, either sign | at most 7 V | 23.17 V | slow_cold | CI | mixed | not met (20.96 V typical, 19.86 V fast_hot) |
 | cdm_rail, pad cell VDD-VSS in a 500 V CDM event | at most 7 V | 4.93 V | fast_hot | CI | mixed | met |
-| release, hot plug to both gates released and VDD within 1% | at most 30 us | 11.55 us | slow_cold | CI | mixed | met |
+| release, hot plug to both gates released and VDD within 1% | at most 30 us | 11.54 us | slow_cold | CI | mixed | met |
 | pad_cap_slow_hot, slow transistors at 85 C | at most 600 fF | 566.6 fF | slow_cold, 85 C | CI | extracted | met |
 | pad_cap of the drawn pad_devices alone (pad_devices.toml) | at most 600 fF | 559.3 fF | slow_cold | CI | extracted | met, DRC and LVS clean |
 | pad_cap on the high-capacitance extraction (pad_devices_hc.toml) | at most 600 fF | 597.6 fF | slow_hot (ss, 3.0 V, 85 C) | CI | high C | met, 584.6, 590.3, 579.4 fF at the locked corners |
@@ -234,7 +230,11 @@ and its own CPU time. On a clean clone restricted to two cores
 (`taskset -c 0,1`), .ci/run of 8cb31b8 took 18 min 45 s of wall time and
 33 min 14 s of user CPU, against 32 min 25 s and 57 min 43 s for the tree
 before the threshold fixture left the transients, on the same machine
-(doc/design_notes.rst, sections 21 and 23).
+(doc/design_notes.rst, sections 21 and 23). .ci/run of 2f89558, which adds the
+cdm bench, its fault and the model's ND zap, took 12 min 58 s of wall time and
+46 min 59 s of user CPU on eight cores while other simulations shared the
+machine, so its CPU time is not a like-for-like ratio against the figures
+above.
 
 ## 4. Model
 
