@@ -230,11 +230,10 @@ and its own CPU time. On a clean clone restricted to two cores
 (`taskset -c 0,1`), .ci/run of 8cb31b8 took 18 min 45 s of wall time and
 33 min 14 s of user CPU, against 32 min 25 s and 57 min 43 s for the tree
 before the threshold fixture left the transients, on the same machine
-(doc/design_notes.rst, sections 21 and 23). .ci/run of 2f89558, which adds the
-cdm bench, its fault and the model's ND zap, took 12 min 58 s of wall time and
-46 min 59 s of user CPU on eight cores while other simulations shared the
-machine, so its CPU time is not a like-for-like ratio against the figures
-above.
+(doc/design_notes.rst, sections 21 and 23). .ci/run of 3618008, which adds the
+cdm bench, its fault, the model's ND zap and its fault, took 30 min 9 s of
+wall time and 54 min 6 s of user CPU on the same two cores with the machine
+otherwise idle, 1.63 times the CPU of 8cb31b8.
 
 ## 4. Model
 
