@@ -29,40 +29,28 @@ set event = p250
 alterparam vcdm = 250
 reset
 tran 2p 4n 0 5p
-let pad_v = v(pad_die)
-let vdd_v = v(xdie.vdd_pad)
-let vss_v = v(xdie.vss_pad)
-let pin_a = v(xhead.sense) - v(plate)
+.include benches/cdm_probes.inc
 .include benches/measure/cdm_peak.inc
 
 set event = m250
 alterparam vcdm = -250
 reset
 tran 2p 4n 0 5p
-let pad_v = v(pad_die)
-let vdd_v = v(xdie.vdd_pad)
-let vss_v = v(xdie.vss_pad)
-let pin_a = v(xhead.sense) - v(plate)
+.include benches/cdm_probes.inc
 .include benches/measure/cdm_peak.inc
 
 set event = p500
 alterparam vcdm = 500
 reset
 tran 2p 4n 0 5p
-let pad_v = v(pad_die)
-let vdd_v = v(xdie.vdd_pad)
-let vss_v = v(xdie.vss_pad)
-let pin_a = v(xhead.sense) - v(plate)
+.include benches/cdm_probes.inc
 .include benches/measure/cdm_peak.inc
 
 set event = m500
 alterparam vcdm = -500
 reset
 tran 2p 4n 0 5p
-let pad_v = v(pad_die)
-let vdd_v = v(xdie.vdd_pad)
-let vss_v = v(xdie.vss_pad)
-let pin_a = v(xhead.sense) - v(plate)
+.include benches/cdm_probes.inc
 .include benches/measure/cdm_peak.inc
 
 * worst of each level

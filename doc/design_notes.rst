@@ -2102,6 +2102,11 @@ clamp now sits in the die of the benches across the pad cell's rails, where
 it gives the same CDM figures to 1 mV, and the benches of the pad cell alone
 keep to its drawn cell.
 
+The first CI run with the cdm bench failed its spec group: ``signoff run``
+refuses a row whose deck never reads {vdd} unless the row says why, and
+``signoff sim`` had not shown it. A CDM event is unpowered, so each CDM row
+now gives that as its reason, and the second CI run (2f89558) passed.
+
 25.5 Attempts 2 to 4, a secondary stage
 ---------------------------------------
 

@@ -38,10 +38,7 @@ set event = level
 reset
 tran 2p 4n 0 5p
 
-let pad_v = v(pad_die)
-let vdd_v = v(xdie.vdd_pad)
-let vss_v = v(xdie.vss_pad)
-let pin_a = v(xhead.sense) - v(plate)
+.include benches/cdm_probes.inc
 .include benches/measure/cdm_peak.inc
 
 * A transient that gives up early keeps its vectors, so the end time is
